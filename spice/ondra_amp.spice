@@ -21,11 +21,13 @@ xm3d s3 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16
 xm4 OUT VCP s3 VDDA sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ cascode, VDSAT near 0.1 V for the top of the swing
 
 * input and feedback capacitors, 250 fF units
-xcin1 IN gate sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ Cin unit 1
-xcin2 IN gate sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ Cin unit 2
-xcin3 IN gate sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ Cin unit 3
-xcin4 IN gate sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ Cin unit 4
-xcf OUT gate sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ Cf unit
+* The gate is the first terminal (capm, the top plate) of every unit, so the bottom plates'
+* capacitance to the substrate hangs on IN and OUT, where it is driven.
+xcin1 gate IN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ Cin unit 1
+xcin2 gate IN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ Cin unit 2
+xcin3 gate IN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ Cin unit 3
+xcin4 gate IN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ Cin unit 4
+xcf gate OUT sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ Cf unit
 
 * reset switch, gate driven to VDDPIX
 xaz OUT AZH gate VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ R_on near 3 kOhm at slow_cold, half the kick of W=2
