@@ -1,6 +1,7 @@
 ONDRA channel: five reads with the sequencer on transistors
 
 .include spice/ondra_channel.spice
+.include benches/wells.sp
 
 * supplies
 vdda vdda_src 0 {vdd}
@@ -18,6 +19,7 @@ rpw vneg pw 1k
 * the sensor and is left out, because the kit's photodiode junction leaks about
 * 100 pA at 125 C and would move the column by 10 mV/us during a read.
 xch vdda vddd vddpix 0 pw rs rst az pd col out ondra_channel
+xwells pw vdda 0 ondra_wells
 xpd_cap pd 0 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1
 xadc out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
@@ -45,11 +47,12 @@ vstart start_src 0 pwl(0 0
 rstart start_src start 1k
 
 * photocurrent, 2.6 to 2.8 us into each row
-* Rows start at 2, 8, 14, 22 and 28 us.
+* Rows start at 2, 8, 14, 22 and 28 us. The third read is sized for at least 80 mV on the
+* column at slow_cold, where the photodiode node carries the most capacitance.
 iph pd 0 pwl(0 0
 + 4.6u 0 4.61u 1.2n 4.8u 1.2n 4.81u 0
 + 10.6u 0 10.61u 4.7n 10.8u 4.7n 10.81u 0
-+ 16.6u 0 16.61u 9.4n 16.8u 9.4n 16.81u 0
++ 16.6u 0 16.61u 10.5n 16.8u 10.5n 16.81u 0
 + 30.6u 0 30.61u 4.7n 30.8u 4.7n 30.81u 0)
 
 * over-range read in the fourth row
@@ -69,6 +72,7 @@ tran 5n 34u
 * samples on the falling edges of SHR and SHS
 let reads = 5
 let read = 1
+let largest_mv = 0
 while read le reads
   meas tran t_shr when v(shr)=0.9 fall=$&read
   meas tran t_shs when v(shs)=0.9 fall=$&read
@@ -92,6 +96,7 @@ while read le reads
   echo "swing_mv = $&swing_mv"
   if read ne 4
     echo "gain = $&gain"
+    let largest_mv = max(largest_mv, swing_mv)
   end
   if read eq 1
     echo "col_reset_v = $&col_shr"
@@ -108,6 +113,11 @@ while read le reads
     let out_step_shr = out_shr
   end
   let read = read + 1
+end
+
+if largest_mv lt 80
+  echo "error: the largest normal read is $&largest_mv mV on the column, under the 80 mV that the gain row covers"
+  quit 1
 end
 
 * settling of the 80 mV read, band 0.1 % of its output step

@@ -1,6 +1,7 @@
 ONDRA channel reading a 50 us exposure of steady light, row held after SHR
 
 .include spice/ondra_channel.spice
+.include benches/wells.sp
 
 * supplies
 vdda vdda 0 {vdd}
@@ -21,6 +22,7 @@ rrs rs_src rs 1k
 rrst rst_src rst 1k
 raz az_src az 1k
 xch vdda vddd vddpix 0 pw rs rst az pd col out ondra_channel
+xwells pw vdda 0 ondra_wells
 
 * photodiode under steady light, and the ADC load
 * The photodiode is 10 fF and its photocurrent, which starts with the reset. Its dark

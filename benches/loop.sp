@@ -1,5 +1,8 @@
 ONDRA amplifier loop gain, reset and amplify configuration
 
+.include spice/ondra_bias.spice
+.include benches/wells.sp
+
 * supplies
 vdda vdda 0 {vdd}
 vpix vddpix 0 {vddpix}
@@ -8,12 +11,10 @@ vpix vddpix 0 {vddpix}
 xbias vdda 0 vbp vcp ibn vbnc vcnc ondra_bias
 xamp in out azh vbp vcp ibn pw vdda 0 ondra_amp
 
-* p-well from the negative rail, well junctions of the planned deep n-well
-* PW 300 um2 with 70 um of edge, DNW 460 um2 with 86 um of edge
+* p-well from the negative rail, well junctions of the drawn deep n-well
 vneg vneg 0 -0.8
 rneg vneg pw 1k
-xdpw pw vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=70
-xdps 0 vdda sky130_fd_pr__model__parasitic__diode_ps2dn area=460 perim=86
+xwells pw vdda 0 ondra_wells
 
 * column line, 1.5 pF estimated, driven by the pixel follower's 20 kOhm
 vcol colsrc 0 1.5
@@ -39,59 +40,62 @@ lservo xamp.gate shift 1e9
 vdrive drive 0 dc 0 ac 0
 cdrive drive xamp.gate 1e-21
 
-* Loop-gain probe on the M1 transconductance (return ratio). A bench VCCS cancels gm1 in AC
-* only, through a 1 MF high-pass on its control, and a test current takes its place at the drain.
-* The cancellation is exact only to the printed digits of gm1, so the probe is used near the
-* crossover and the DC gain comes from the open-loop runs.
-ecopy gcopy 0 xamp.gate 0 1
-chp gcopy ghp 1e6
-rhp ghp 0 1
-gcancel 0 xamp.d1 ghp 0 0
-itest xamp.d1 0 dc 0 ac 0
+* test currents into the gate and the output, for the loop gain
+igate 0 xamp.gate dc 0 ac 0
+iout 0 out dc 0 ac 0
 
 .control
-save out pw xamp.gate xamp.d1 xamp.vcn vdda#branch
+save out pw in xamp.gate vdda#branch
+
+* The loop gain comes from the closed loop's 2x2 impedance matrix at the gate and OUT, one
+* current injection at each. Its inverse gives the admittances, whose reciprocal part (y12)
+* is the feedback network and whose non-reciprocal part (y21 - y12) is the amplifier's
+* transadmittance. The return ratio of that transadmittance is the loop gain. No device
+* parameter is read, so the deck runs on the extracted amplifier as it does on the schematic.
 
 * reset configuration
 op
-let gm1 = @m.xamp.xm1.msky130_fd_pr__nfet_01v8[gm]
-set gm1v = $&gm1
 let vgb = v(xamp.gate) - v(pw)
 echo "rest_v = $&v(out)"
 set restv = $&v(out)
-let gm1us = 1e6*gm1
-echo "gm1_us = $&gm1us"
-echo "vcn_v = $&v(xamp.vcn)"
-echo "vds1_v = $&v(xamp.d1)"
 echo "vgb_v = $&vgb"
-let iamp = 1e6*(@m.xamp.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xamp.xm7.msky130_fd_pr__pfet_01v8[id])
-echo "amp_ua = $&iamp"
 let isup = -1e6*i(vdda)
 echo "supply_ua = $&isup"
-let ron = 1/@m.xamp.xaz.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "az_ron_ohm = $&ron"
-let vdsat3 = @m.xamp.xm3a.msky130_fd_pr__pfet_01v8[vdsat]
-let vdsat4 = @m.xamp.xm4.msky130_fd_pr__pfet_01v8[vdsat]
-echo "vdsat3_v = $&vdsat3"
-echo "vdsat4_v = $&vdsat4"
-alter gcancel gain = $gm1v
-alter itest ac = 1
-ac dec 40 1k 1g
-let tl = -$gm1v*v(xamp.gate)
+alter igate ac = 1
+ac dec 40 10 1g
+set gate_run = $curplot
+alter igate ac = 0
+alter iout ac = 1
+ac dec 40 10 1g
+set out_run = $curplot
+alter iout ac = 0
+let z11 = {$gate_run}.v(xamp.gate)
+let z21 = {$gate_run}.v(out)
+let z12 = {$out_run}.v(xamp.gate)
+let z22 = {$out_run}.v(out)
+let det = z11*z22 - z12*z21
+let y11 = z22/det
+let y12 = -z12/det
+let y21 = -z21/det
+let y22 = z11/det
+let tl = (y21 - y12)*(-y12)/(y11*y22 - y12*y12)
 let tdb = db(tl)
-let tph = 180/pi*ph(tl)
+let tph = 180/pi*cph(tl)
+let gm_us = 1e6*real(y21[0] - y12[0])
+let ron = 1/real(-y12[0])
+let rout_mohm = 1e-6/real(y22[0] + y12[0])
+let t0_db = tdb[0]
+echo "gm_us = $&gm_us"
+echo "az_ron_ohm = $&ron"
+echo "rout_mohm = $&rout_mohm"
+echo "reset_loop_db = $&t0_db"
 meas ac fc when tdb=0 fall=last
 meas ac phc find tph at=fc
 let pm = 180 + phc
-if phc > 0
-  let pm = phc - 180
-end
 echo "reset_cross_hz = $&fc"
 echo "phase_margin_deg = $&pm"
 
 * open-loop gain at the reset point
-alter gcancel gain = 0
-alter itest ac = 0
 alter vaz dc = 0
 alter cdrive = 1
 alter vdrive ac = 1
@@ -113,20 +117,29 @@ alter vshift dc = 0
 alter cdrive = 1e-21
 alter vdrive ac = 0
 op
-let gm1 = @m.xamp.xm1.msky130_fd_pr__nfet_01v8[gm]
-set gm1v = $&gm1
-alter gcancel gain = $gm1v
-alter itest ac = 1
-ac dec 40 1k 1g
-let tl = -$gm1v*v(xamp.gate)
+alter igate ac = 1
+ac dec 40 10 1g
+set gate_run = $curplot
+alter igate ac = 0
+alter iout ac = 1
+ac dec 40 10 1g
+set out_run = $curplot
+alter iout ac = 0
+let z11 = {$gate_run}.v(xamp.gate)
+let z21 = {$gate_run}.v(out)
+let z12 = {$out_run}.v(xamp.gate)
+let z22 = {$out_run}.v(out)
+let det = z11*z22 - z12*z21
+let y11 = z22/det
+let y12 = -z12/det
+let y21 = -z21/det
+let y22 = z11/det
+let tl = (y21 - y12)*(-y12)/(y11*y22 - y12*y12)
 let tdb = db(tl)
-let tph = 180/pi*ph(tl)
+let tph = 180/pi*cph(tl)
 meas ac fc when tdb=0 fall=last
 meas ac phc find tph at=fc
 let pm = 180 + phc
-if phc > 0
-  let pm = phc - 180
-end
 echo "amplify_cross_hz = $&fc"
 echo "phase_margin_deg = $&pm"
 .endc

@@ -1,6 +1,7 @@
 ONDRA channel noise in the amplify configuration, weighted by CDS in a post script
 
 .include spice/ondra_channel.spice
+.include benches/wells.sp
 
 * supplies
 vdda vdda 0 {vdd}
@@ -17,6 +18,7 @@ rrst rst_src rst 1k
 vaz az_src 0 0
 raz az_src az 1k
 xch vdda vddd vddpix 0 pw rs rst az pd col out ondra_channel
+xwells pw vdda 0 ondra_wells
 
 * photodiode and ADC load, as in the channel bench
 xpd_cap pd 0 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1

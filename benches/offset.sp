@@ -1,6 +1,7 @@
 ONDRA channel offset after CDS: one dark read with edges from bench sources
 
 .include spice/ondra_channel.spice
+.include benches/wells.sp
 
 * supplies
 vdda vdda 0 {vdd}
@@ -17,6 +18,7 @@ rrs rs_src rs 1k
 rrst rst_src rst 1k
 raz az_src az 1k
 xch vdda vddd vddpix 0 pw rs rst az pd col out ondra_channel
+xwells pw vdda 0 ondra_wells
 
 * photodiode and ADC load, no photocurrent
 xpd_cap pd 0 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1

@@ -1,5 +1,7 @@
 ONDRA p-well to output transfer in the amplify configuration
 
+.include benches/wells.sp
+
 * supplies
 vdda vdda 0 {vdd}
 vpix vddpix 0 {vddpix}
@@ -8,12 +10,10 @@ vpix vddpix 0 {vddpix}
 xbias vdda 0 vbp vcp ibn vbnc vcnc ondra_bias
 xamp in out azh vbp vcp ibn pw vdda 0 ondra_amp
 
-* p-well from the negative rail, well junctions of the planned deep n-well
-* PW 300 um2 with 70 um of edge, DNW 460 um2 with 86 um of edge
+* p-well from the negative rail, well junctions of the drawn deep n-well
 vneg vneg 0 dc -0.8 ac 1
 rneg vneg pw 1k
-xdpw pw vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=70
-xdps 0 vdda sky130_fd_pr__model__parasitic__diode_ps2dn area=460 perim=86
+xwells pw vdda 0 ondra_wells
 
 * column line, 1.5 pF estimated, driven by the pixel follower's 20 kOhm
 vcol colsrc 0 1.5
@@ -46,6 +46,7 @@ save out pw in xamp.gate xamp.d1
 * p-well at -0.8 V
 op
 echo "rest_v = $&v(out)"
+set rest_bias = $&v(out)
 echo "vds1_v = $&v(xamp.d1)"
 ac lin 1 1k 1k
 let h1 = mag(v(out))
@@ -56,6 +57,10 @@ set h1v = $&h1
 alter vneg dc = 0
 op
 echo "rest0_v = $&v(out)"
+
+* rest-level shift, the threshold shift of M1 that the reverse bias gives
+let shift = $rest_bias - v(out)
+echo "body_shift_v = $&shift"
 echo "vds1_pw0_v = $&v(xamp.d1)"
 ac lin 1 1k 1k
 let h0 = mag(v(out))

@@ -1,6 +1,7 @@
 ONDRA channel power-up: both supplies ramped in 10 us, in both orders, then one dark read
 
 .include spice/ondra_channel.spice
+.include benches/wells.sp
 
 * supply order, 0 for VDDA first, 1 for VDDPIX first
 .param order=0
@@ -20,6 +21,7 @@ rpw vneg pw 1k
 
 * channel, photodiode and ADC load, no photocurrent and no dark current
 xch vdda vddd vddpix 0 pw rs rst az pd col out ondra_channel
+xwells pw vdda 0 ondra_wells
 xpd_cap pd 0 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1
 xadc out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 

@@ -30,6 +30,6 @@ xcin4 gate IN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ Cin unit 4
 xcf gate OUT sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ Cf unit
 
 * reset switch, gate driven to VDDPIX
-xaz OUT AZH gate VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ R_on near 3 kOhm at slow_cold, half the kick of W=2
+xaz OUT AZH gate VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.7 L=0.5 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ kick under 5 mV at fast_hot; R_on 4.6 kOhm at slow_cold keeps its pole near 27 MHz, four times the reset crossover
 
 .ends ondra_amp

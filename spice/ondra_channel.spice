@@ -19,16 +19,6 @@ xshift_rs RS rs_h rs_n VDDA VDDPIX VSS ondra_lshift
 xshift_rst RST rst_h rst_n VDDA VDDPIX VSS ondra_lshift
 xshift_az az_n az_h azh VDDA VDDPIX VSS ondra_lshift
 
-* deep n-well junctions
-* Extraction carries no substrate, so the DNW junctions are added here, sized from
-* the planned amplifier well (PW 300 um2 with 70 um of edge, DNW 460 um2 with 86 um).
-* The kit's pw2dn model has a series resistance of picoohms. On PW, which has only
-* the 1 kOhm feed, its inner node made every transient run jitter by several mV, so
-* the channel carries that junction as its capacitance (82 fF at -2.6 V, tt) in MIM.
-* The amplifier's own AC benches use the kit diode.
-xdnw_pw PW VDDA sky130_fd_pr__cap_mim_m3_1 W=6.25 L=6.25
-xdnw_sub VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=460 perim=86
-
 * estimated wire loads
 * The column line stands for a 2 mm column of pixels, 1.5 pF with its pixel
 * junctions (estimate). Row lines and the AZ gate line are estimates too.
