@@ -3,7 +3,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all seq channel test signoff clean
+.PHONY: all seq channel test signoff clean layout layout-png
 
 all: seq
 
@@ -18,6 +18,22 @@ build/seq/ondra_seq.json: rtl/ondra_seq.sv scripts/synth_seq.ys build/seq/hd_tt.
 
 build/seq/ondra_seq.sp: build/seq/ondra_seq.json scripts/seq_to_spice.py
 	$(PYTHON) scripts/seq_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
+
+# The drawn amplifier core: Magic places the kit's device generators (layout/ondra_amp.tcl) and
+# writes build/layout/ondra_amp.mag and .gds; the log ends with the drawn well areas.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/ondra_amp.gds build/layout/ondra_amp.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ondra_amp.tcl < /dev/null > build/layout/ondra_amp.log 2>&1
+	@test -s build/layout/ondra_amp.gds || { tail -20 build/layout/ondra_amp.log; echo "layout: no GDS written"; exit 1; }
+	@grep -E '^(pw|dnw)_(area_um2|perimeter_um) = ' build/layout/ondra_amp.log
+
+# doc/ondra_amp_layout.png from the GDS, through KLayout's Python module
+PYTHON_EXE ?= $(PYTHON)
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/ondra_amp.gds doc/ondra_amp_layout.png
 
 channel: seq
 	signoff sim signoff/ondra.toml channel --corner tt
