@@ -117,10 +117,10 @@ rect m1 [expr {$xm1r + 2.92}] [expr {$ym1r + 0.095}] [expr {$xm1r + 3.26}] [expr
 
 # ---------------------------------------------------------------- substrate nMOS
 set xm2 67.625; set ym2 [expr {$yb + 5.2}]
-set xaz 70.6; set yaz [expr {$yb + 2.3}]
+set xaz 70.6; set yaz [expr {$yb + 2.3}]; set waz 0.7
 device m2 sky130_fd_pr__nfet_01v8 $xm2 $ym2 {w 5 l 0.5 nf 2 guard 0 topc 1 botc 0}
 # AZ switch: left strip on the gate node, right strip on OUT, gate contact at the top
-device az sky130_fd_pr__nfet_g5v0d10v5 $xaz $yaz {w 1 l 0.5 nf 1 guard 0 topc 1 botc 0}
+device az sky130_fd_pr__nfet_g5v0d10v5 $xaz $yaz [list w $waz l 0.5 nf 1 guard 0 topc 1 botc 0]
 # M2's two gates joined; its strips: -0.79 d1, 0 OUT, +0.79 d1
 rect m1 [expr {$xm2 - 0.625}] [expr {$ym2 + 2.505}] [expr {$xm2 + 0.625}] [expr {$ym2 + 2.735}]
 
@@ -156,7 +156,7 @@ set ystk 7.2
 rect m1 [expr {$xm1 - 0.115}] $ystk [expr {$xm1 + 0.115}] [expr {$ym1 - 2.505}]
 stack $xm1 $ystk m1 m4
 set xazs [expr {$xaz - 0.395}]
-rect m1 [expr {$xazs - 0.115}] $ystk [expr {$xazs + 0.115}] [expr {$yaz - 0.5}]
+rect m1 [expr {$xazs - 0.115}] $ystk [expr {$xazs + 0.115}] [expr {$yaz - $waz / 2}]
 stack $xazs $ystk m1 m4
 foreach x [list $xm1 $xazs] { rect m4 [expr {$x - 0.25}] 6.2 [expr {$x + 0.25}] $ystk }
 
@@ -195,7 +195,7 @@ stack $xout $yoh m3 m4
 
 # AZH: up from the AZ gate contact, away from the gate node
 set yazh [expr {$yb + 5.5}]
-rect m1 [expr {$xaz - 0.115}] [expr {$yaz + 0.5}] [expr {$xaz + 0.115}] $yazh
+rect m1 [expr {$xaz - 0.115}] [expr {$yaz + $waz / 2}] [expr {$xaz + 0.115}] $yazh
 sq m1 $xaz $yazh 0.36
 
 # vcn: M7's drain (right strip) into the p-well under the replica, up through its gate-drain
