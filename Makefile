@@ -35,14 +35,14 @@ PYTHON_EXE ?= $(PYTHON)
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/ondra_amp.gds doc/ondra_amp_layout.png
 
-channel: seq
+channel: seq layout
 	signoff sim signoff/ondra.toml channel --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
-	signoff run signoff/ondra.toml
+signoff: seq layout
+	for config in signoff/ondra.toml signoff/ondra_amp.toml; do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

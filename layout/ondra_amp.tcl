@@ -1,17 +1,4 @@
-# ondra_amp: the drawn amplifier core, placed from the kit's device generators.
-# Run from the project root (make layout):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ondra_amp.tcl
-# Writes build/layout/ondra_amp.mag and .gds, and prints the drawn PW and DNW areas and perimeters.
-#
-# Floorplan, y upwards (um):
-#   y -10 .. -7   IN bus (metal3) under the MIM row; OUT (metal4) from Cf below it to the right edge
-#   y  -6 ..  6   MIM row: dummy, Cin1, Cin2, Cf, Cin3, Cin4, dummy; top plates (capm) on gate
-#   y   6 ..  7   gate bus (metal4) over the top plates
-#   y   8         p+ bar of the guard ring
-#   y   9 .. 20   n-well (M4, M3a..M3d, M6, M7) | deep n-well (replica M1r beside M1 in one p-well) |
-#                 M2 | AZ switch, towards OUT
-#   y  21         OUT from M4 (metal3) to the right edge
-# A p+ guard ring at VSS around everything, with its bar, is the only substrate tie.
+# ondra_amp core from the kit's device generators, written to build/layout (make layout)
 
 set out build/layout
 file mkdir $out
