@@ -7,6 +7,20 @@ Figures are from schematic runs (``signoff sim``) unless a note says otherwise.
 Column amplifier and bias
 -------------------------
 
+Loop probe read a device parameter
+   The phase-margin probe cancelled gm1 with a bench source fed from the
+   ``@m`` value of M1. An extracted netlist has its devices renumbered, so that
+   deck stops with an error on the drawn amplifier. The loop gain now comes
+   from two current injections, one into the gate and one into OUT. The
+   inverse of their 2x2 impedance matrix gives the admittances, whose
+   reciprocal part is the feedback network and whose non-reciprocal part is
+   the amplifier's transadmittance. The return ratio of that transadmittance
+   is the loop gain. On the schematic the two methods agree: phase margins of
+   86.36 to 98.36 against 86.99 to 98.68 degrees at tt (86.82 to 98.12 against
+   87.42 to 98.44 at slow_cold, 85.20 to 98.48 against 85.86 to 98.81 at
+   fast_hot), reset crossovers within 1.6 %, and a low-frequency loop gain
+   equal to the open-loop DC gain to 0.01 dB.
+
 Loop probe ill-conditioned at DC
    The phase-margin probe cancels gm1 in AC and injects a test current at the
    drain of M1. A 0.1 % error in the cancelled gm moved the DC gain from 58.6 dB
@@ -46,14 +60,31 @@ Bias tracked VDDA on a slow ramp
 
 AZ switch kick
    An AZ switch of W=2 kicked OUT by 13 mV at slow_cold and 21 mV at fast_hot.
-   W=1 gives 7.5 and 10.7 mV with R_on of 3.1 kOhm (first-cut amplifier
+   W=1 gave 7.5 and 10.7 mV with R_on of 3.1 kOhm (first-cut amplifier
    bench with a hard AZ edge). In the channel, behind the level shifter's soft
-   edge, the kick is 4.3 mV at slow_cold, 5.2 mV at tt and 6.1 mV at fast_hot
-   (channel bench in the sign-off run, row az_kick), so tt and fast_hot are
-   still above the 5 mV in the gain-error budget.
-   A narrower switch would put its pole near the 10 MHz crossover of the reset
-   loop. The 10 mV read meets the CDS gain row at every corner, and the row
-   stays on the pending list.
+   edge, W=1 still kicked by 5.2 mV at tt and 6.1 mV at fast_hot, above the
+   5 mV in the gain-error budget. We made three attempts, each run in the read
+   bench (schematic, tt, with W=1 unless stated):
+
+   1. A slower opening edge. With the shifter's pull-down resistor 2, 4 and 8
+      times longer, the kick fell from 5.18 to 4.22, 2.91 and 1.25 mV, but the
+      gain of the 10 mV read rose from 4.014 to 4.038, 4.106 and 4.222. The
+      tail of the slow edge reaches SHR, so the kick is no longer settled
+      there. Rejected.
+   2. A half-size dummy on the gate node, driven by the shifter's plain
+      output. The kick fell only to 4.82 mV, because that output switches
+      about 100 ns before OUT_N, so the dummy draws its channel charge while
+      the main switch still conducts and the loop refills it. Rejected.
+   3. A narrower switch. At W=0.7 the kick is 3.78 mV at tt and 4.53 mV at
+      fast_hot, and R_on is 4.5 to 4.9 kOhm (loop bench). Its pole with the
+      1.3 pF gate node then lies near 27 MHz at slow_cold, four times the
+      6.7 MHz reset crossover, and the reset phase margin fell by 2 degrees to
+      83 to 85 degrees. Adopted. The plan's 4 kOhm bound on R_on was there to
+      keep that pole above 30 MHz, and the phase margin shows the loop does not
+      need it.
+
+   With the extracted core the channel bench reads 4.09 mV at tt, 3.34 mV at
+   slow_cold and 4.86 mV at fast_hot (signoff sim, extracted amplifier).
 
 Bias noise reached the input almost unfiltered
    The load pMOS of the amplifier and the bottom devices of the column load
@@ -104,8 +135,31 @@ VCN decoupling raised the gate stress on a supply ramp
    let the gate of M1 rise above 1.98 V against PW during the supply ramp.
    Without it the ramp bench reads 1.75 V in both supply orders.
 
+Kit p-well diode moved PW in every run
+   The kit's pw2dn diode, tried again in the benches with the drawn well size,
+   still fails. Its series resistance is a few picoohms, so its current is
+   round-off noise. In the read bench at tt the operating point put PW at
+   -0.823 V instead of -0.800 V, the transient then held it at -0.800 V with
+   a 5 ns step and at -0.841 V with a 2 ns step, and two equal reads kicked
+   by -6.1 and -4.3 mV. A channel run at each CI corner had not finished
+   after 17 minutes, against 6 minutes without it. The bench include
+   benches/wells.sp therefore carries that junction as a capacitor whose
+   value follows the kit's pw2dn parameters with bias, corner and
+   temperature. Its small-signal value is within 0.3 % of the kit diode's at
+   -40, 27 and 125 C (81.8 fF at tt and 27 C with the planned size). The
+   substrate junction stays the kit's ps2dn diode, which sits between two
+   supplies.
+
 Channel
 -------
+
+Largest read under 80 mV at slow_cold
+   The third read of the channel bench was 85.8 mV at tt but 75.1 mV at
+   slow_cold, where the photodiode node carries the most capacitance, so the
+   gain row never saw an 80 mV swing there. The photocurrent went from 9.4 to
+   10.5 nA, which gives 83.8 mV at slow_cold, 95.8 mV at tt and 108.3 mV at
+   fast_hot (signoff sim, extracted amplifier), and the bench stops with an
+   error when its largest normal read is under 80 mV.
 
 Cascode node jittered in every transient with the kit's p-well diode
    With the kit's pw2dn diode on PW, the drain of M1 jittered by 15 mV and the
@@ -113,9 +167,11 @@ Cascode node jittered in every transient with the kit's p-well diode
    wired to nothing. Removing that one diode removed the jitter, and a resistor
    in front of it did not help. The model carries a series resistance of
    picoohms, whose inner node is ill-conditioned on a node fed only through
-   1 kOhm. The channel now carries the junction as its capacitance (82 fF at
-   -2.6 V, tt) in MIM, and the amplifier's AC benches keep the diode. The first
-   read of the channel had gains from 3.50 to 4.61 because of this.
+   1 kOhm. The first read of the channel had gains from 3.50 to 4.61 because
+   of this. The channel netlist then carried the junction as a MIM capacitor,
+   which no layout holds, so the junction later moved into the benches' well
+   include as a capacitor that follows the kit's junction parameters (see
+   below).
 
 Simulator leakage on the photodiode
    ngspice's default gmin of 1 pS across every junction is a 3 pA leak on the
