@@ -5,7 +5,11 @@ The plan was reviewed before design work by working concrete cases through it
 at the worst corner. Each finding below has a fix in the plan or in the circuit,
 and the bench, row or test that covers it. Findings R1 to R12 come from the
 first review of the architecture. Findings S1 to S5 come from a second reading of
-the plan and the specification, in which nothing was simulated.
+the plan and the specification, in which nothing was simulated. Findings C1 to C6
+come from a review of the channel as first built on schematics, which reran the
+project's own benches at the corners and at crossings of the specification's
+ranges. Findings L1 to L5 come from a review of the plan for the drawn core, the
+model and the faults, backed by two short runs of the loop and p-well decks.
 
 .. list-table::
    :header-rows: 1
@@ -37,9 +41,8 @@ the plan and the specification, in which nothing was simulated.
      - With gm1 of 80 uS at slow_cold, SHR comes before the AZ kick has settled,
        so the 10 mV read has 1.2 to 2.1 % of gain error.
      - serious
-     - gm1 of at least 120 uS at slow_cold (138 uS in the loop bench), kick at
-       most 5 mV. The kick is 5.2 mV at tt and 6.1 mV at fast_hot, so row
-       ``az_kick`` is on the pending list.
+     - gm1 of at least 120 uS at slow_cold (137 uS in the loop bench), kick at
+       most 5 mV (see C3).
      - rows ``cds_gain`` on the 10 mV read of the channel bench at slow_cold and
        ``az_kick`` (channel bench)
    * - R4
@@ -139,3 +142,80 @@ the plan and the specification, in which nothing was simulated.
      - ondra_bias alone at every corner, with VDDA steady and the zero-current
        state forced by initial conditions, and with a 10 ms ramp.
      - rows ``bias_hold`` and ``bias_slow_ramp`` (bias_start bench)
+   * - C1
+     - The 80 mV read was 75.1 mV on the column at slow_cold, so the gain row
+       never saw a full-range swing at the corner with the least headroom.
+     - serious
+     - Photocurrent of the third read from 9.4 to 10.5 nA (83.8 mV at
+       slow_cold). The channel bench stops with an error when its largest
+       normal read is under 80 mV.
+     - row ``cds_gain`` (channel bench at every corner)
+   * - C2
+     - At crossings of the specification's ranges, settling missed 2 us at
+       ff, 125 C, 1.98 V with high resistors, ramp_stability missed 1 mV at
+       ss, -40 C, 1.62 V with low resistors and VDDPIX first, and the level
+       shifter's edges missed 200 and 100 ns with low resistors.
+     - serious
+     - See doc/crossings.rst and the design notes for each fix.
+     - ``make crossings`` (doc/crossings.rst)
+   * - C3
+     - The AZ kick was 5.2 mV at tt and 6.1 mV at fast_hot against the 5 mV of
+       the gain-error budget.
+     - minor
+     - AZ switch of W=0.7 after three recorded attempts (design notes). Its
+       R_on of up to 4.9 kOhm leaves the reset phase margin above 80 degrees.
+     - row ``az_kick`` (channel bench), ``kick_mv`` of the read bench
+   * - C4
+     - The p-well junction was a MIM capacitor inside the channel netlist, a
+       device that no layout holds.
+     - minor
+     - Both well junctions moved into the bench include benches/wells.sp,
+       sized from the drawn wells. The kit's pw2dn diode is numerically
+       unusable there, so that junction is a capacitor following the kit's
+       junction parameters (design notes).
+     - every bench that runs the amplifier
+   * - C5
+     - No mismatch run covered the gain, although the Cin/Cf ratio, the kick
+       and the loop gain all move with matching.
+     - serious
+     - Read bench: the amplifier with its bias, the column from a source
+       through the follower's resistance, AZ through a level shifter, reads of
+       10 and 80 mV, 30 fixed-seed samples at tt.
+     - rows ``mismatch_gain`` and ``mismatch_gain_sigma`` (read bench)
+   * - L1
+     - signoff renumbers the devices of an extracted netlist, so the loop
+       deck's ``@m`` probes of gm1 stop every run on the drawn amplifier.
+     - serious
+     - Loop gain from the closed loop's two-port at the gate and OUT, with one
+       current injection at each. No bench reads a device parameter.
+     - rows ``dc_gain``, ``stability``, ``top_gain`` and ``amp_dc_gain`` on the
+       extracted amplifier
+   * - L2
+     - With M1's body on VSS, pwell_rejection rises to 7 to 12 dB, so that
+       ratio cannot catch the slip.
+     - serious
+     - Row ``body_shift``: the rest level with PW at -0.8 V against 0 V, at
+       least 0.1 V. The body fault is planted in the schematic and the layout
+       script together.
+     - row ``body_shift`` (pwell bench) and fault ``m1_body_vss``
+   * - L3
+     - Magic extracts a MIM unit with its top plate first and netgen does not
+       exchange MIM terminals, so the gate written second fails LVS.
+     - serious
+     - The gate is the first terminal of all five units in the schematic, and
+       the top plates are on the gate in the layout.
+     - ``lvs`` of ondra_amp, fault ``no_deep_nwell``
+   * - L4
+     - model_gain compares the model with a transistor read of the same
+       netlist, so a circuit slip moves both and cannot fail it.
+     - serious
+     - The model reads Cin and Cf from the netlist and prints its own CDS gain,
+       held at 3.92 to 4.08 by a row of the project's own.
+     - not built yet (the model is on the pending list)
+   * - L5
+     - Without the kick's residue at SHR the model cannot agree within 0.5 %
+       on a 10 mV read.
+     - serious
+     - The model carries the residue from the kick of its transistor read and
+       its own closed-loop time constant, and is compared at 10, 40 and 80 mV.
+     - not built yet (the model is on the pending list)
