@@ -5,7 +5,7 @@ The plan was reviewed before design work by working concrete cases through it
 at the worst corner. Each finding below has a fix in the plan or in the circuit,
 and the bench, row or test that covers it. Findings R1 to R12 come from the
 first review of the architecture. Findings S1 to S5 come from a second reading of
-the plan and the specification, in which nothing was simulated. Findings C1 to C6
+the plan and the specification, in which nothing was simulated. Findings C1 to C5
 come from a review of the channel as first built on schematics, which reran the
 project's own benches at the corners and at crossings of the specification's
 ranges. Findings L1 to L5 come from a review of the plan for the drawn core, the
