@@ -66,7 +66,7 @@ xmc VCNC VCNC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 nf=1 ad=0.29 as=0.29 
 
 * fast start of the filtered lines
 * The filters would take several time constants to follow the core after a start, so for a few
-* microseconds after the kick a replica of the core's output branch at four times its current
+* microseconds after the kick a replica of the core's output branch at twice its current
 * drives VBP, and VBNC is shorted past its resistor. A timer charged by a core copy ends it.
 xmq1 timer vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.34 uA, an eighth of a core unit
 xmq2 timer su VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the timer while the kick is armed
@@ -81,19 +81,27 @@ xmq7 fast fast_n VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as
 xmq8 fast fast_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
 
 * VBP replica, 11 uA while fast
-* Its gates are switched, not its channels, so no switch drop moves the replica's VSG. At the
-* end the sink turns off one gate delay before the diode, because a sink left alone pulled VBP
-* down by 10 mV.
+* A twice-size copy of the core's output branch, its sink degenerated like the 4x side, so the
+* replica sees the core's VDS at any VDDA. A plain mirror sink sat at VDS = VBP and left VBP
+* 3 to 4 mV off the core at ss and 1.62 V. Its gates are switched, not its channels, so no
+* switch drop moves the replica's VSG. At the end the sink turns off one gate delay before the
+* diode, because a sink left alone pulled VBP down by 10 mV.
 xmr1a VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load unit copy, diode while fast
 xmr1b VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load unit copy, diode while fast
 xmr1c VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load unit copy, diode while fast
 xmr1d VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load unit copy, diode while fast
 xmg1 VBP fast boost_p VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ closes the diode, nMOS alone because a pMOS half leaked 7 nA into VBP at fast_hot
 xmg3 boost_p fast VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns the replica off afterwards
-xmr2a VBP boost_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core unit copy, sink while fast
-xmr2b VBP boost_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core unit copy, sink while fast
-xmr2c VBP boost_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core unit copy, sink while fast
-xmr2d VBP boost_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ core unit copy, sink while fast
+xmr2a VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of a 4x core unit, sink while fast
+xmr2b VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
+xmr2c VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
+xmr2d VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
+xmr2e VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
+xmr2f VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
+xmr2g VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
+xmr2h VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
+xrr1 rs_replica VSS VSS sky130_fd_pr__res_high_po_0p35 l=17 $ copy of xrb
+xrr2 rs_replica VSS VSS sky130_fd_pr__res_high_po_0p35 l=17 $ copy of xrb
 xmg4 nb fast_soft boost_n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties the sink gate to nb
 xmg6 boost_n fast_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns the sink off afterwards
 

@@ -25,8 +25,8 @@ xmon OUT X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1 ad=0.1218 as=0
 * The edges are set by a poly resistor into OUT_N with its own 2.2 pF, which keeps the edge rate within a factor of 1.25 between a row line and the AZ gate.
 xmdp DP Y VDDPIX VDDPIX sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance small against rup
 xmdn DN Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance small against rdn
-xrup DP OUT_N VSS sky130_fd_pr__res_high_po_0p35 L=51 $ rising edge near 290 ns into 2.2 to 2.7 pF
-xrdn DN OUT_N VSS sky130_fd_pr__res_high_po_0p35 L=24 $ falling edge near 145 ns, a little under half of rup because the nMOS is the weaker device
+xrup DP OUT_N VSS sky130_fd_pr__res_high_po_0p35 L=59 $ rising edge near 330 ns into 2.2 to 2.7 pF, at least 200 ns with cold low-resistance poly
+xrdn DN OUT_N VSS sky130_fd_pr__res_high_po_0p35 L=29 $ falling edge near 175 ns, half of rup because the nMOS is the weaker device
 xco1 OUT_N VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ output capacitor, unit 1 of 4
 xco2 OUT_N VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ unit 2 of 4
 xco3 OUT_N VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ unit 3 of 4
