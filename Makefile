@@ -3,7 +3,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all seq channel test signoff clean layout layout-png
+.PHONY: all seq channel test signoff clean layout layout-png crossings
 
 all: seq
 
@@ -37,6 +37,21 @@ layout-png: layout
 
 channel: seq layout
 	signoff sim signoff/ondra.toml channel --corner tt
+
+# Every block's shortest bench at the crossings of the specification's ranges, outside CI.
+# -v makes the log hold the sign-off's line for every row, which the table copies.
+CROSSINGS := build/crossings
+CROSSINGS_JOBS ?= 6
+
+crossings: seq layout
+	@started=$$(date +%s); \
+	signoff run crossings/ondra_crossings.toml -v -j $(CROSSINGS_JOBS) --out $(CROSSINGS) > build/crossings.log 2>&1; \
+	echo "signoff run crossings/ondra_crossings.toml took $$(( $$(date +%s) - started )) s" | tee build/crossings.time
+	$(PYTHON) scripts/crossings_table.py crossings/ondra_crossings.toml build/crossings.log \
+		$(CROSSINGS)/spec/values.csv > build/crossings.part
+	mv build/crossings.part build/crossings.rst
+	@echo "log in build/crossings.log, table in build/crossings.rst"
+	@tail -n 1 build/crossings.log | grep -q '^SIGNOFF PASS' || { tail -n 1 build/crossings.log; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests
