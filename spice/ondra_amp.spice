@@ -3,7 +3,7 @@
 .subckt ondra_amp IN OUT AZH VBP VCP IBN PW VDDA VSS
 
 * input device in the isolated p-well
-xm1 d1 gate VSS PW sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 um2 for flicker noise, gm1 of 150 uS at tt and 138 uS at slow_cold, above the 120 uS that settling needs
+xm1 d1 gate VSS PW sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 um2 for flicker noise, gm1 of 166 uS at tt and 152 uS at slow_cold at 13.8 uA, above the 120 uS that settling needs
 
 * cascode gate from a replica in the same p-well
 * The replica runs about eight times denser than M1, so VCN sits 0.2 to 0.4 V above the rest level

@@ -3,18 +3,21 @@
 .subckt ondra_bias VDDA VSS VBP VCP IBN VBNC VCNC
 
 * beta multiplier, 5.5 uA a branch at tt
-* Each branch carries two load units, which halves the core's noise power against one unit.
-xmp1a nb vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of an amplifier load unit
-xmp1b nb vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmp1a
-xmp2a vbp_core vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ core diode, same density as the load
-xmp2b vbp_core vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmp2a
+* Each branch carries two pMOS units, which halves the core's noise power against one unit. A
+* unit is 0.8 of an amplifier load unit, so every W=8 mirror on VBP runs 1.25 times denser than
+* the core: the amplifier gets 13.8 uA, and gm1 stays above the 120 uS that settling needs with
+* fast, hot devices and high-resistance poly.
+xmp1a nb vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ 0.8 of an amplifier load unit
+xmp1b nb vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ as xmp1a
+xmp2a vbp_core vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ core diode, as xmp1a
+xmp2b vbp_core vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ as xmp2a
 xmn1a nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1x side, unit 1 of 2, same unit as the sinks on nb
 xmn1b nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1x side, unit 2 of 2
 xmn2a vbp_core nb rs VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x side, unit 1 of 4
 xmn2b vbp_core nb rs VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x side, unit 2 of 4
 xmn2c vbp_core nb rs VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x side, unit 3 of 4
 xmn2d vbp_core nb rs VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x side, unit 4 of 4
-xrb rs VSS VSS sky130_fd_pr__res_high_po_0p35 l=17 $ sets the branch current, VBP at the load's 11.6 uA
+xrb rs VSS VSS sky130_fd_pr__res_high_po_0p35 l=17 $ sets the branch current
 
 * VBP filter
 * The load gates refer a VBP noise voltage to the input almost 1:1, so every pMOS mirror outside
@@ -42,10 +45,10 @@ xmn4 IBN nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58
 
 * column load reference, a copy of the whole load at 4 uA
 * The bottom devices sit under cascodes at VCNC, so they see the load's own VDS.
-xmp4a vbnc_ref VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.7 L=1 nf=1 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ 1 uA unit
-xmp4b vbnc_ref VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.7 L=1 nf=1 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ 1 uA unit
-xmp4c vbnc_ref VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.7 L=1 nf=1 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ 1 uA unit
-xmp4d vbnc_ref VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.7 L=1 nf=1 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ 1 uA unit
+xmp4a vbnc_ref VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.36 L=1 nf=1 ad=0.39 as=0.39 pd=3.3 ps=3.3 $ 1 uA unit, W scaled by 0.8 like the core
+xmp4b vbnc_ref VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.36 L=1 nf=1 ad=0.39 as=0.39 pd=3.3 ps=3.3 $ 1 uA unit, W scaled by 0.8 like the core
+xmp4c vbnc_ref VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.36 L=1 nf=1 ad=0.39 as=0.39 pd=3.3 ps=3.3 $ 1 uA unit, W scaled by 0.8 like the core
+xmp4d vbnc_ref VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.36 L=1 nf=1 ad=0.39 as=0.39 pd=3.3 ps=3.3 $ 1 uA unit, W scaled by 0.8 like the core
 xmca vbnc_ref VCNC tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of a load cascode
 xmcb vbnc_ref VCNC tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of a load cascode
 xmcc vbnc_ref VCNC tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=1 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of a load cascode
@@ -61,14 +64,14 @@ xrfn vbnc_ref VBNC VSS sky130_fd_pr__res_high_po_0p35 l=98 $ 100 kOhm, 0.5 us wi
 xcfn1 VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=20 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 5 pF to VSS, low VT to stay inverted; the 4 uA reference slews 10 pF too slowly
 
 * column cascode gate, 1 uA
-xmp5 VCNC VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.7 L=1 nf=1 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ 1 uA unit
+xmp5 VCNC VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.36 L=1 nf=1 ad=0.39 as=0.39 pd=3.3 ps=3.3 $ 1 uA unit, W scaled by 0.8 like the core
 xmc VCNC VCNC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, wide-swing cascode gate
 
 * fast start of the filtered lines
 * The filters would take several time constants to follow the core after a start, so for a few
 * microseconds after the kick a replica of the core's output branch at twice its current
 * drives VBP, and VBNC is shorted past its resistor. A timer charged by a core copy ends it.
-xmq1 timer vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.34 uA, an eighth of a core unit
+xmq1 timer vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.8 L=1 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 0.34 uA, an eighth of a core unit
 xmq2 timer su VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the timer while the kick is armed
 xcq1 timer VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF
 xcq2 timer VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF
@@ -80,16 +83,18 @@ xmq6 fast_n fast_soft VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12
 xmq7 fast fast_n VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
 xmq8 fast fast_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
 
-* VBP replica, 11 uA while fast
+* VBP replica, 11 uA while fast, four core units
 * A twice-size copy of the core's output branch, its sink degenerated like the 4x side, so the
 * replica sees the core's VDS at any VDDA. A plain mirror sink sat at VDS = VBP and left VBP
 * 3 to 4 mV off the core at ss and 1.62 V. Its gates are switched, not its channels, so no
 * switch drop moves the replica's VSG. At the end the sink turns off one gate delay before the
-* diode, because a sink left alone pulled VBP down by 10 mV.
-xmr1a VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load unit copy, diode while fast
-xmr1b VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load unit copy, diode while fast
-xmr1c VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load unit copy, diode while fast
-xmr1d VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load unit copy, diode while fast
+* diode, because a sink left alone pulled VBP down by 10 mV. The sink holds four times the
+* gate area of a plain mirror, and at tt its channel charge pulls VBP down by about 2 mV as it
+* lets go, which leaves 0.7 mV on the output in the ramp bench's quiet microsecond.
+xmr1a VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ core unit copy, diode while fast
+xmr1b VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ core unit copy, diode while fast
+xmr1c VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ core unit copy, diode while fast
+xmr1d VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ core unit copy, diode while fast
 xmg1 VBP fast boost_p VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ closes the diode, nMOS alone because a pMOS half leaked 7 nA into VBP at fast_hot
 xmg3 boost_p fast VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns the replica off afterwards
 xmr2a VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of a 4x core unit, sink while fast
