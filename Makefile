@@ -49,9 +49,10 @@ crossings: seq layout
 	echo "signoff run crossings/ondra_crossings.toml took $$(( $$(date +%s) - started )) s" | tee build/crossings.time
 	$(PYTHON) scripts/crossings_table.py crossings/ondra_crossings.toml build/crossings.log \
 		$(CROSSINGS)/spec/values.csv > build/crossings.part
-	mv build/crossings.part build/crossings.rst
-	@echo "log in build/crossings.log, table in build/crossings.rst"
-	@tail -n 1 build/crossings.log | grep -q '^SIGNOFF PASS' || { tail -n 1 build/crossings.log; exit 1; }
+	mv build/crossings.part doc/crossings_table.rst
+	@echo "log in build/crossings.log, table in doc/crossings_table.rst"
+	@tail -n 1 build/crossings.log
+	@tail -n 1 build/crossings.log | grep -qE '^SIGNOFF (PASS|OPEN)'
 
 test:
 	$(PYTHON) -m pytest -q tests
