@@ -124,6 +124,126 @@ VBP lagged a rising VDDA after the fast start
    current was cut by a longer charging device. The ramp bench now reads at
    most 0.19 mV at fast_hot (signoff run, schematic).
 
+Replica sink left VBP off the core at low VDDA
+   At ss, -40 C, 1.62 V with low resistors and VDDPIX first, the output moved
+   by 1.83 mV in the reset microsecond after the supply ramp (ramp bench,
+   crossings configuration, extracted amplifier), against 1 mV. The fast-start
+   replica held VBP 3 to 4 mV above the core when it let go, 0.3 us after
+   VDDA stopped, and the core with the 20 pF filter attached then took about
+   0.5 us to settle. The replica's sink was a plain mirror of the 1x core side,
+   so it ran at VDS = VBP, which is only 0.41 V at that corner, against about
+   0.7 V in the core. We recorded three attempts at that corner, each on the
+   VDDPIX-first half of the ramp deck run on its own with ngspice:
+
+   #. Replica at twice its size, 22 uA: 2.52 mV. The offset is a matching
+      error and did not shrink.
+   #. Filter of 400 kOhm and 10 pF, with the doubled replica and the bias
+      resistor at l=15: 3.86 mV. The faster timer let go 0.2 us earlier,
+      while the replica still lagged.
+   #. Sink made a copy of the core's 4x side, with its own degeneration
+      resistor, so it sees the core's VDS at every VDDA: 0.41 mV. This is the
+      circuit now.
+
+   The copied sink holds four times the gate area of the plain mirror, and
+   that has a price at tt. There the fast start lets go at 20.53 us, while
+   VDDA is still rising, and the sink's channel charge pulls VBP down by about
+   2 mV as it turns off. VBP pulls the core's diode line with it through the
+   filter resistor, nb rises by 4.6 mV and the core takes microseconds to
+   recover, so the output moves by 0.75 mV in the quiet microsecond against
+   0.09 mV with the plain mirror (ramp bench at tt, VDDPIX first, extracted
+   amplifier, both with the 11 uA amplifier of that time; 0.71 mV with the
+   present bias of the next note). That is inside the 1 mV row. At ff,
+   -40 C, 1.98 V with high resistors, where the core runs at its lowest
+   current and recovers slowest, the same charge costs 2.21 mV (2.40 mV with
+   the present bias, crossings run) against 0.34 mV with the plain mirror
+   (ramp bench at that crossing, VDDPIX 3.0 V, extracted amplifier). So the
+   copy moved the miss from one crossing to another rather than curing it.
+   It is kept, because it meets the row at every CI corner and at ss with
+   low resistors, and the crossing at ff with high resistors is listed in
+   signoff/pending. The cure is a release that does not dump the sink's
+   charge into VBP, for example a sink whose gate falls slowly while the
+   replica's diode still holds VBP; it is not built yet.
+
+Settling at fast, hot, 1.98 V with high resistors
+   Settling read 2.067 us at ff, 125 C, 1.98 V, high resistors and caps and
+   VDDPIX 3.6 V (channel bench, crossings configuration, extracted
+   amplifier), because the constant-gm bias sets gm1 to 119 uS there, inversely
+   to the high resistor, while the high capacitors load the output. The
+   settling time goes as about 0.84 us plus 146 us*uS over gm1, so it needs
+   gm1 of about 130 uS. The first three attempts moved the bias resistor from
+   l=17 to l=15 (gm1 135 uS, settling 1.923 us), and each broke the supply
+   ramp at ss, -40 C, 1.62 V with low resistors, where the faster timer let
+   the fast start go 0.1 to 0.2 us after VDDA stopped (ramp_stability on the
+   VDDPIX-first half of the ramp deck):
+
+   #. l=15 alone: 5.24 mV with the old replica sink, 4.41 mV with the copied
+      one.
+   #. l=15 with a 4 pF fast-start timer: 4.46 mV, the release now fell inside
+      the quiet microsecond.
+   #. l=15 with the replica held through the settling phase: 3.24 mV. The
+      core itself then drifted 2.4 mV in the quiet microsecond.
+
+   The fourth attempt left the core, its resistor and its timer current alone
+   and raised the share of the amplifier instead. The core's pMOS units, the
+   replica's diode units, the timer copy and the column references are now 0.8
+   of their former width, so every W=8 load unit on VBP runs 1.25 times denser
+   than the core: the amplifier takes 13.8 uA instead of 11 uA, and gm1 reads
+   166 uS at tt, 152 uS at slow_cold and 152 uS at ss, -40 C, 1.62 V with high
+   resistors (loop bench), and 133 uS at the crossing itself, where settling
+   is now 1.963 us (crossings run, extracted amplifier). The price is
+   headroom at ss, 125 C, 1.62 V with low resistors (next note). A sign-off run of
+   the CI configuration with this bias met every row and read a power of
+   94.9 uW at tt, pwell_rejection of 2.34 dB at fast_hot and top_gain of
+   71.1 dB at slow_cold, where the last README table, on schematics with the
+   11 uA amplifier, had read 90.1 uW, 2.44 dB and 74.2 dB.
+
+Top of the read at ss, 125 C, 1.62 V with low resistors
+   top_gain read 47.4 dB against 57 dB at ss, 125 C, 1.62 V with low
+   resistors and caps (loop bench, crossings configuration, extracted
+   amplifier), and the 80 mV read's gain fell to 3.9036 there with VDDPIX at
+   3.6 V. The constant-gm bias sets the current inversely to the mobility and
+   to the square of the resistor, so hot devices with low-resistance poly run
+   the amplifier at 23 uA, 1.67 times its current at tt. A scratch copy of the
+   loop deck that prints the devices' operating points (schematic amplifier)
+   read, with the output at the top of the read: OUT 1.212 V, so 0.408 V to
+   VDDA; the load at VSD 0.245 V against a VDSAT of 0.171 V; the cascode at
+   VSD 0.163 V against 0.180 V, in triode. pMOS VT is 0.89 V there. In strong
+   inversion the cascode's margin is set by VCP, and the two margins together
+   by the headroom less both VDSATs, which is 0.057 V. The attempts, each on
+   the loop deck at that corner (schematic amplifier, 13.8 uA bias):
+
+   #. VCP diode of W=1.5 instead of 1, raising VCP: 50.4 dB, and dc_gain
+      fell to 67 to 71 dB over the four corners run, from 71.7 to 75.7 dB, as the
+      load lost its margin.
+   #. VCP diode of W=2: 50.5 dB.
+   #. Cascode at L=0.5, for a lower VDSAT: 45.3 dB, because the lower VSG
+      pulls its source down and the margin goes to the load.
+   #. Cascode at L=0.5 with the VCP diode at W=1.5: 50.2 dB.
+   #. Cascode at L=0.5 with the VCP diode at W=2: 54.1 dB, and dc_gain fell
+      to 68.5 dB at the same corner and 70.1 dB at ss, -40 C.
+
+   With the 11 uA amplifier of the previous bias the row read 54.4 dB there
+   and the gain 3.9473, so that crossing missed top_gain before the bias
+   change too. Raising the load's current for settling at ff, 125 C with high
+   resistors and keeping headroom at ss, 125 C with low resistors pull the
+   same current in opposite directions, which the constant-gm core cannot
+   satisfy at 1.62 V. The fix needs an amplifier current that does not rise
+   with low-resistance poly when hot, or a load and cascode of about twice the
+   width in the drawn core. Both rows stay in signoff/pending for that
+   crossing.
+
+Output drift after the supply ramp at ss, 125 C, 1.62 V with low resistors
+   ramp_stability read 5.50 mV against 1 mV at ss, 125 C, 1.62 V with low
+   resistors and VDDPIX 3.6 V, VDDPIX first, in the reset microsecond (ramp
+   bench, crossings configuration, extracted amplifier; 4.88 mV with the
+   11 uA bias). The VDDPIX-first half of the deck, rerun with the bias nodes
+   saved, shows the fast start letting go at 19.6 us, 1.4 us before VDDA
+   stops, and the core's diode line nb still rising by 13 mV in the 2 us after
+   VDDA has stopped. VBP follows, and the output's rest level with it, by
+   5.5 mV across the quiet microsecond. Why the core settles so slowly at
+   that crossing has not been found yet, no fix has been tried, and the row
+   stays in signoff/pending for that crossing.
+
 Column load current 5 % low
    A plain mirror from the core left the column load 5 % under 4 uA, because
    its bottom devices saw a different VDS. The reference is now a 1:1 copy of
@@ -160,6 +280,30 @@ Largest read under 80 mV at slow_cold
    10.5 nA, which gives 83.8 mV at slow_cold, 95.8 mV at tt and 108.3 mV at
    fast_hot (signoff sim, extracted amplifier), and the bench stops with an
    error when its largest normal read is under 80 mV.
+
+Gate floor 0.34 V lower with VDDPIX at 3.6 V
+   The over-range read's lowest gate voltage fell to -0.044 V at ss, -40 C,
+   1.62 V with low resistors and VDDPIX 3.6 V, against 0.30 V or more at the
+   CI corners. It meets -0.3 V, and the cause is the pixel rail, not the
+   amplifier. A scratch copy of the channel deck with extra measures, at that
+   corner with both pixel rails (extracted amplifier, with the 11 uA bias of
+   that time), read:
+
+   * VDDPIX 3.0 V: column after reset 1.520 V, over-range column floor
+     0.593 V, lowest gate +0.338 V;
+   * VDDPIX 3.6 V: column after reset 2.015 V, column floor 0.601 V, lowest
+     gate -0.037 V.
+
+   The clamp holds the floor near 0.6 V on either rail, but with VDDPIX at
+   3.6 V the pixel resets the column 0.5 V higher, so the over-range read
+   steps the column down by 1.41 V instead of 0.93 V. In both cases OUT hits
+   its ceiling, VDDA of 1.62 V, after the first 0.18 V of input. From there
+   the loop has no gain, and the gate follows the rest of the column step
+   through Cin, divided by Cin + Cf + the gate's own capacitance. The extra
+   0.49 V of step lowers the gate by 0.375 V, which is the difference seen.
+   The gate is therefore lowest at 1.62 V, where OUT saturates soonest, with
+   the highest pixel rail. gate_floor is a row of the crossings
+   configuration, so ``make crossings`` reads it at every crossing.
 
 Cascode node jittered in every transient with the kit's p-well diode
    With the kit's pw2dn diode on PW, the drain of M1 jittered by 15 mV and the
@@ -221,6 +365,16 @@ Edges too slow at slow_cold
    the corner (1.45 times together), and the ratio of a row line to the AZ gate
    load added 1.28 times. An internal 2.2 pF cut the load ratio to 1.21 and
    shorter resistors centred the window.
+
+Edges too fast with low-resistance poly
+   At the crossings with low resistors and caps at -40 C the shortest edges
+   were 184.6 ns rising and 90.5 ns falling (ss, 1.62 V) and 195.1 ns and
+   95.3 ns (ff, 1.98 V), against 200 and 100 ns. The window was centred on
+   the CI corners alone, where slow_cold and fast_hot move resistor and
+   transistor the same way. Both edge resistors went up by about a fifth
+   (rup 51 to 59 um, rdn 24 to 29 um), which gives 211 and 107 ns at ss and
+   223 and 113 ns at ff (lshift bench, crossings configuration) and 356 and
+   180 ns at slow_cold.
 
 Bench passed with no VDDPIX
    toggle_fails read 0 with VDDPIX missing, because the test compares with the

@@ -5,7 +5,7 @@ The plan was reviewed before design work by working concrete cases through it
 at the worst corner. Each finding below has a fix in the plan or in the circuit,
 and the bench, row or test that covers it. Findings R1 to R12 come from the
 first review of the architecture. Findings S1 to S5 come from a second reading of
-the plan and the specification, in which nothing was simulated. Findings C1 to C5
+the plan and the specification, in which nothing was simulated. Findings C1 to C9
 come from a review of the channel as first built on schematics, which reran the
 project's own benches at the corners and at crossings of the specification's
 ranges. Findings L1 to L5 come from a review of the plan for the drawn core, the
@@ -151,13 +151,17 @@ model and the faults, backed by two short runs of the loop and p-well decks.
        normal read is under 80 mV.
      - row ``cds_gain`` (channel bench at every corner)
    * - C2
-     - At crossings of the specification's ranges, settling missed 2 us at
-       ff, 125 C, 1.98 V with high resistors, ramp_stability missed 1 mV at
-       ss, -40 C, 1.62 V with low resistors and VDDPIX first, and the level
-       shifter's edges missed 200 and 100 ns with low resistors.
+     - Settling read 2.028 us at ff, 125 C, 1.98 V, high resistors and caps,
+       VDDPIX 3.6 V: the constant-gm bias set gm1 to 119.6 uS, inversely to
+       the high resistor, while the high capacitors loaded the output.
      - serious
-     - See doc/crossings.rst and the design notes for each fix.
-     - ``make crossings`` (doc/crossings.rst)
+     - The core's pMOS units at 0.8 of a load unit, so the amplifier runs at
+       13.8 uA: gm1 133 uS and settling 1.963 us at that crossing (crossings
+       run, extracted amplifier). Three recorded attempts with a shorter bias
+       resistor broke the supply ramp first (design notes). The higher
+       current costs headroom at ss, 125 C, 1.62 V with low resistors (C9).
+     - row ``settling`` at every crossing, ``make crossings``
+       (doc/crossings.rst)
    * - C3
      - The AZ kick was 5.2 mV at tt and 6.1 mV at fast_hot against the 5 mV of
        the gain-error budget.
@@ -182,6 +186,51 @@ model and the faults, backed by two short runs of the loop and p-well decks.
        through the follower's resistance, AZ through a level shifter, reads of
        10 and 80 mV, 30 fixed-seed samples at tt.
      - rows ``mismatch_gain`` and ``mismatch_gain_sigma`` (read bench)
+   * - C6
+     - ramp_stability read 1.85 mV at ss, -40 C, 1.62 V, low resistors and
+       caps, VDDPIX 3.6 V and VDDPIX first: the fast-start replica's plain
+       mirror sink ran at VDS = VBP and left VBP 3 to 4 mV off the core.
+     - serious
+     - The replica's sink is a copy of the core's degenerated 4x side, at
+       the core's VDS at every VDDA (third of three recorded attempts):
+       0.64 mV there. Its larger gate area dumps more channel charge into VBP
+       as it lets go, which costs 0.7 mV at tt, inside the row, and 2.40 mV
+       at ff, -40 C, 1.98 V with high resistors, where the plain mirror read
+       0.34 mV. That crossing is open in signoff/pending (design notes).
+     - row ``ramp_stability`` at every crossing and CI corner
+   * - C7
+     - The level shifters' edges read 184.6 and 90.5 ns at ss, -40 C, 1.62 V
+       and 195.1 and 95.3 ns at ff, -40 C, 1.98 V, both with low resistors,
+       against 200 and 100 ns. The window had been centred on the CI corners,
+       where resistor and transistor move the same way.
+     - serious
+     - Edge resistors lengthened by about a fifth, rup 59 um and rdn 29 um.
+     - rows ``lshift_rise`` and ``lshift_fall`` at every crossing and CI
+       corner
+   * - C8
+     - gate_floor fell to -0.044 V at ss, -40 C, 1.62 V, low resistors,
+       VDDPIX 3.6 V, 0.34 V lower than at any CI corner, with no stated
+       cause.
+     - minor
+     - Cause found and stated in the design notes: the higher pixel rail
+       resets the column 0.5 V higher, the over-range read steps it 0.49 V
+       further down to the clamp, and with OUT at its 1.62 V ceiling the gate
+       follows that step through Cin. The row meets -0.3 V; nothing changed.
+     - row ``gate_floor`` at every crossing and CI corner
+   * - C9
+     - At ss, 125 C, 1.62 V with low resistors, a crossing first run with the
+       present configuration, top_gain read 47.4 dB against 57 dB, the
+       80 mV read's gain 3.9036, and ramp_stability 5.50 mV. The constant-gm
+       bias runs the amplifier at 23 uA there, which leaves the pMOS cascode
+       in triode at the top of the read; and the bias core settles slowly
+       after the supply ramp.
+     - serious
+     - Open. Five recorded attempts on VCP and the cascode reached 54.1 dB
+       (design notes). The fix needs an amplifier current that does not rise
+       with low-resistance poly when hot, or a wider drawn load; the ramp
+       drift has not been attempted.
+     - rows ``top_gain``, ``cds_gain`` and ``ramp_stability`` of the
+       crossings configuration, listed in signoff/pending
    * - L1
      - signoff renumbers the devices of an extracted netlist, so the loop
        deck's ``@m`` probes of gm1 stop every run on the drawn amplifier.
