@@ -69,7 +69,7 @@ xmc VCNC VCNC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 nf=1 ad=0.29 as=0.29 
 
 * fast start of the filtered lines
 * The filters would take several time constants to follow the core after a start, so for a few
-* microseconds after the kick a replica of the core's output branch at twice its current
+* microseconds after the kick a copy of the core's output branch at its own current
 * drives VBP, and VBNC is shorted past its resistor. A timer charged by a core copy ends it.
 xmq1 timer vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.8 L=1 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 0.34 uA, an eighth of a core unit
 xmq2 timer su VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the timer while the kick is armed
@@ -83,30 +83,23 @@ xmq6 fast_n fast_soft VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12
 xmq7 fast fast_n VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
 xmq8 fast fast_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
 
-* VBP replica, 11 uA while fast, four core units
-* A twice-size copy of the core's output branch, its sink degenerated like the 4x side, so the
-* replica sees the core's VDS at any VDDA. A plain mirror sink sat at VDS = VBP and left VBP
-* 3 to 4 mV off the core at ss and 1.62 V. Its gates are switched, not its channels, so no
-* switch drop moves the replica's VSG. At the end the sink turns off one gate delay before the
-* diode, because a sink left alone pulled VBP down by 10 mV. The sink holds four times the
-* gate area of a plain mirror, and at tt its channel charge pulls VBP down by about 2 mV as it
-* lets go, which leaves 0.7 mV on the output in the ramp bench's quiet microsecond.
+* VBP replica, 5.5 uA while fast
+* A copy of the core's output branch, two diode units over the 4x side's four units and its
+* resistor, so the replica sees the core's VDS at any VDDA. A plain mirror sink sat at
+* VDS = VBP and left VBP 3 to 4 mV off the core at ss and 1.62 V. Its gates are switched, not
+* its channels, so no switch drop moves the replica's VSG. At the end the sink turns off one
+* gate delay before the diode, because a sink left alone pulled VBP down by 10 mV. The sink's
+* channel charge goes into VBP as it lets go; a copy at twice this size dumped twice the charge,
+* which cost 2.4 mV on the output at ff, -40 C, 1.98 V with high resistors.
 xmr1a VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ core unit copy, diode while fast
-xmr1b VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ core unit copy, diode while fast
-xmr1c VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ core unit copy, diode while fast
-xmr1d VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ core unit copy, diode while fast
+xmr1b VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ as xmr1a
 xmg1 VBP fast boost_p VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ closes the diode, nMOS alone because a pMOS half leaked 7 nA into VBP at fast_hot
 xmg3 boost_p fast VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns the replica off afterwards
 xmr2a VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of a 4x core unit, sink while fast
 xmr2b VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
 xmr2c VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
 xmr2d VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
-xmr2e VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
-xmr2f VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
-xmr2g VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
-xmr2h VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
 xrr1 rs_replica VSS VSS sky130_fd_pr__res_high_po_0p35 l=17 $ copy of xrb
-xrr2 rs_replica VSS VSS sky130_fd_pr__res_high_po_0p35 l=17 $ copy of xrb
 xmg4 nb fast_soft boost_n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties the sink gate to nb
 xmg6 boost_n fast_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns the sink off afterwards
 
