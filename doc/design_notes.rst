@@ -142,27 +142,35 @@ Replica sink left VBP off the core at low VDDA
       while the replica still lagged.
    #. Sink made a copy of the core's 4x side, with its own degeneration
       resistor, so it sees the core's VDS at every VDDA: 0.41 mV. This is the
-      circuit now.
+      circuit's principle now; its size changed later, as follows.
 
-   The copied sink holds four times the gate area of the plain mirror, and
-   that has a price at tt. There the fast start lets go at 20.53 us, while
-   VDDA is still rising, and the sink's channel charge pulls VBP down by about
-   2 mV as it turns off. VBP pulls the core's diode line with it through the
-   filter resistor, nb rises by 4.6 mV and the core takes microseconds to
-   recover, so the output moves by 0.75 mV in the quiet microsecond against
-   0.09 mV with the plain mirror (ramp bench at tt, VDDPIX first, extracted
-   amplifier, both with the 11 uA amplifier of that time; 0.71 mV with the
-   present bias of the next note). That is inside the 1 mV row. At ff,
-   -40 C, 1.98 V with high resistors, where the core runs at its lowest
-   current and recovers slowest, the same charge costs 2.21 mV (2.40 mV with
-   the present bias, crossings run) against 0.34 mV with the plain mirror
-   (ramp bench at that crossing, VDDPIX 3.0 V, extracted amplifier). So the
-   copy moved the miss from one crossing to another rather than curing it.
-   It is kept, because it meets the row at every CI corner and at ss with
-   low resistors, and the crossing at ff with high resistors is listed in
-   signoff/pending. The cure is a release that does not dump the sink's
-   charge into VBP, for example a sink whose gate falls slowly while the
-   replica's diode still holds VBP; it is not built yet.
+   That copy ran at twice the core's current, eight 4x units over two
+   resistors, and held four times the gate area of the plain mirror, which
+   had a price. At tt the fast start lets go at 20.53 us, while VDDA is still
+   rising, and the sink's channel charge pulled VBP down by about 2 mV as it
+   turned off. VBP pulled the core's diode through the filter resistor, nb
+   rose by 4.6 mV and the core took microseconds to recover, so the output
+   moved by 0.75 mV in the quiet microsecond against 0.09 mV with the plain
+   mirror (ramp bench at tt, VDDPIX first, extracted amplifier, both with the
+   11 uA amplifier of that time). At ff, -40 C, 1.98 V with high resistors,
+   where the core runs at its lowest current and recovers slowest, the same
+   charge cost 2.21 mV (2.40 mV with the present amplifier current, crossings
+   run of commit b98a64f) against 0.34 mV with the plain mirror, so the copy had moved the miss
+   from one crossing to another. Two attempts followed, on the ramp bench at
+   that crossing with VDDPIX 3.0 V (extracted amplifier, 13.8 uA bias):
+
+   #. The copy at the core's own current, four 4x units over one resistor
+      and two diode units, with half the gate area: 1.03 mV, and 0.87 mV at
+      ss, -40 C, 1.62 V with low resistors, 0.21 mV at tt. This is the
+      circuit now.
+   #. Three 4x units over a resistor of l=22.67 and a diode of three
+      quarters: 4.51 mV, and 4.87 mV at ss, -40 C, 1.62 V with low resistors.
+      A resistor of another length is no copy of the core's, whose ends do
+      not scale, so VBP sat off the core again.
+
+   The crossing at ff with high resistors stays listed in signoff/pending
+   with its figure from the crossings run. The cure is a release that puts no
+   channel charge on VBP; it is not built yet.
 
 Settling at fast, hot, 1.98 V with high resistors
    Settling read 2.067 us at ff, 125 C, 1.98 V, high resistors and caps and
@@ -190,7 +198,7 @@ Settling at fast, hot, 1.98 V with high resistors
    than the core: the amplifier takes 13.8 uA instead of 11 uA, and gm1 reads
    166 uS at tt, 152 uS at slow_cold and 152 uS at ss, -40 C, 1.62 V with high
    resistors (loop bench), and 133 uS at the crossing itself, where settling
-   is now 1.963 us (crossings run, extracted amplifier). The price is
+   is now 1.964 us (crossings run, extracted amplifier). The price is
    headroom at ss, 125 C, 1.62 V with low resistors (next note). A sign-off run of
    the CI configuration with this bias met every row and read a power of
    94.9 uW at tt, pwell_rejection of 2.34 dB at fast_hot and top_gain of
@@ -200,7 +208,7 @@ Settling at fast, hot, 1.98 V with high resistors
 Top of the read at ss, 125 C, 1.62 V with low resistors
    top_gain read 47.4 dB against 57 dB at ss, 125 C, 1.62 V with low
    resistors and caps (loop bench, crossings configuration, extracted
-   amplifier), and the 80 mV read's gain fell to 3.9036 there with VDDPIX at
+   amplifier), and the 80 mV read's gain fell to 3.9037 there with VDDPIX at
    3.6 V. The constant-gm bias sets the current inversely to the mobility and
    to the square of the resistor, so hot devices with low-resistance poly run
    the amplifier at 23 uA, 1.67 times its current at tt. A scratch copy of the
@@ -236,11 +244,11 @@ Output drift after the supply ramp at ss, 125 C, 1.62 V with low resistors
    ramp_stability read 5.50 mV against 1 mV at ss, 125 C, 1.62 V with low
    resistors and VDDPIX 3.6 V, VDDPIX first, in the reset microsecond (ramp
    bench, crossings configuration, extracted amplifier; 4.88 mV with the
-   11 uA bias). The VDDPIX-first half of the deck, rerun with the bias nodes
+   11 uA bias, 4.75 mV with the present replica of the note above). The VDDPIX-first half of the deck, rerun with the bias nodes
    saved, shows the fast start letting go at 19.6 us, 1.4 us before VDDA
    stops, and the core's diode line nb still rising by 13 mV in the 2 us after
-   VDDA has stopped. VBP follows, and the output's rest level with it, by
-   5.5 mV across the quiet microsecond. Why the core settles so slowly at
+   VDDA has stopped (run before the replica was halved). VBP follows, and the
+   output's rest level with it, by 5.5 mV across the quiet microsecond. Why the core settles so slowly at
    that crossing has not been found yet, no fix has been tried, and the row
    stays in signoff/pending for that crossing.
 

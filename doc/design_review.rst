@@ -156,7 +156,7 @@ model and the faults, backed by two short runs of the loop and p-well decks.
        the high resistor, while the high capacitors loaded the output.
      - serious
      - The core's pMOS units at 0.8 of a load unit, so the amplifier runs at
-       13.8 uA: gm1 133 uS and settling 1.963 us at that crossing (crossings
+       13.8 uA: gm1 133 uS and settling 1.964 us at that crossing (crossings
        run, extracted amplifier). Three recorded attempts with a shorter bias
        resistor broke the supply ramp first (design notes). The higher
        current costs headroom at ss, 125 C, 1.62 V with low resistors (C9).
@@ -192,11 +192,12 @@ model and the faults, backed by two short runs of the loop and p-well decks.
        mirror sink ran at VDS = VBP and left VBP 3 to 4 mV off the core.
      - serious
      - The replica's sink is a copy of the core's degenerated 4x side, at
-       the core's VDS at every VDDA (third of three recorded attempts):
-       0.64 mV there. Its larger gate area dumps more channel charge into VBP
-       as it lets go, which costs 0.7 mV at tt, inside the row, and 2.40 mV
-       at ff, -40 C, 1.98 V with high resistors, where the plain mirror read
-       0.34 mV. That crossing is open in signoff/pending (design notes).
+       the core's VDS at every VDDA (third of three recorded attempts), at
+       the core's own current: 0.87 mV there. The sink's channel charge lands
+       on VBP as it lets go, which costs 1.03 mV at ff, -40 C, 1.98 V with
+       high resistors, where the plain mirror read 0.34 mV; that crossing is
+       open in signoff/pending after two more recorded attempts (design
+       notes).
      - row ``ramp_stability`` at every crossing and CI corner
    * - C7
      - The level shifters' edges read 184.6 and 90.5 ns at ss, -40 C, 1.62 V
@@ -220,7 +221,7 @@ model and the faults, backed by two short runs of the loop and p-well decks.
    * - C9
      - At ss, 125 C, 1.62 V with low resistors, a crossing first run with the
        present configuration, top_gain read 47.4 dB against 57 dB, the
-       80 mV read's gain 3.9036, and ramp_stability 5.50 mV. The constant-gm
+       80 mV read's gain 3.9037, and ramp_stability 4.75 mV. The constant-gm
        bias runs the amplifier at 23 uA there, which leaves the pMOS cascode
        in triode at the top of the read; and the bias core settles slowly
        after the supply ramp.

@@ -50,26 +50,40 @@ exposure before SHS.
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/ondra.toml` on the commit that
-added it, at the tt, slow_cold and fast_hot corners. Every transistor figure is from
-the schematic, since nothing is drawn yet. The logic rows come from Icarus and from
-the routed sequencer. The model rows are not measured because the model is not built
-yet. The AZ kick is over its 5 mV budget at tt and fast_hot. `signoff/pending`
-lists these with every other open item.
+The first table is spec/table.md of `signoff run signoff/ondra.toml` on commit a2489dc,
+at the tt, slow_cold and fast_hot corners, and the second that of
+`signoff run signoff/ondra_amp.toml` on the same commit, which judges the drawn amplifier
+core alone.
+
+In every bench that runs the amplifier (channel, loop, pwell, noise, offset, read,
+exposure and ramp), ondra_amp is simulated from its extracted layout with its wiring
+capacitance. The bias, pixel, column load, clamp, level shifters and the sequencer are
+not drawn and are simulated from their schematics, as are all blocks of the column,
+lshift and bias_start benches. signoff's status column reads "on the schematic" for every
+row of the channel's table even so; CI's scripts/amp_extracted.py reads the netlist of
+each run and fails if any run that holds ondra_amp used its schematic (78 runs of that
+sign-off, all extracted). The logic rows come from Icarus and from the routed sequencer.
+The model's rows are not measured, because the model is not built yet.
+`signoff/pending` lists these with every other open item.
+
+At the crossings of the specification's ranges (doc/crossings.rst, schematic blocks with
+the extracted amplifier), top_gain, cds_gain and ramp_stability miss at ss, 125 C, 1.62 V
+with low-resistance poly, and ramp_stability also at ff, -40 C, 1.98 V with
+high-resistance poly; `signoff/pending` holds them with their figures and reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole channel reads a pixel, CDS gain at the typical corner | at least 3.92, at most 4.08 | 4.0123 | V/V | tt | 3.9985 | 4.0123 | met on the schematic |
-| CDS gain for pixel swings up to 80 mV, whole channel | at least 3.92, at most 4.08 | 4.022 | V/V | slow_cold | 3.9965 | 4.022 | met on the schematic |
-| Output within 0.1% of its final value, from the start of the amplify phase | at most 2 | 1.7713 | us | slow_cold | 1.6105 | 1.7713 | met on the schematic |
-| Power from both supplies, averaged over a row | at most 170 | 90.148 | uW | tt | 90.148 | 90.148 | met on the schematic |
-| Open-loop DC gain at the reset operating point, p-well at -0.8 V | at least 60 | 75.672 | dB | fast_hot | 75.672 | 78.388 | met on the schematic |
-| Phase margin in the reset and in the amplify configuration | at least 60 | 85.855 | deg | fast_hot | 85.855 | 98.813 | met on the schematic |
-| P-well-to-output transfer at 1 kHz in the amplify phase, below that with the p-well at ground | at least 2 | 2.4406 | dB | fast_hot | 2.4406 | 3.1592 | met on the schematic |
-| Input-referred read noise after CDS, rms, excluding photodiode reset noise, estimate from .noise | at most 300 | 181.25 | uV | fast_hot temp=125 | 147.06 | 181.25 | met on the schematic |
-| Input-referred offset after CDS, untrimmed, sigma | at most 1.5 | 0.0064136 | mV | tt, sigma of 30 samples | 0.0064136 | 0.0064136 | met on the schematic |
-| Bias within 2% of its final value, from VDDA reaching 90% of its final value | at most 10 | 1.4543 | us | slow_cold | 0 | 1.4543 | met on the schematic |
-| Output peak-to-peak in a quiet microsecond after the supply ramp, reset and amplify configuration | at most 1 | 0.19284 | mV | fast_hot | 0.0016993 | 0.19284 | met on the schematic |
+| Whole channel reads a pixel, CDS gain at the typical corner | at least 3.92, at most 4.08 | 3.9914 | V/V | tt | 3.9914 | 4.0027 | met on the schematic |
+| CDS gain for pixel swings up to 80 mV, whole channel | at least 3.92, at most 4.08 | 3.9886 | V/V | fast_hot | 3.9886 | 4.0098 | met on the schematic |
+| Output within 0.1% of its final value, from the start of the amplify phase | at most 2 | 1.729 | us | slow_cold | 1.5926 | 1.729 | met on the schematic |
+| Power from both supplies, averaged over a row | at most 170 | 94.925 | uW | tt | 94.925 | 94.925 | met on the schematic |
+| Open-loop DC gain at the reset operating point, p-well at -0.8 V | at least 60 | 73.879 | dB | fast_hot | 73.879 | 76.111 | met on the schematic |
+| Phase margin in the reset and in the amplify configuration | at least 60 | 81.982 | deg | fast_hot | 81.982 | 99.382 | met on the schematic |
+| P-well-to-output transfer at 1 kHz in the amplify phase, below that with the p-well at ground | at least 2 | 2.3365 | dB | fast_hot | 2.3365 | 3.0139 | met on the schematic |
+| Input-referred read noise after CDS, rms, excluding photodiode reset noise, estimate from .noise | at most 300 | 182.26 | uV | fast_hot temp=125 | 148.64 | 182.26 | met on the schematic |
+| Input-referred offset after CDS, untrimmed, sigma | at most 1.5 | 0.0052172 | mV | tt, sigma of 30 samples | 0.0052172 | 0.0052172 | met on the schematic |
+| Bias within 2% of its final value, from VDDA reaching 90% of its final value | at most 10 | 1.1035 | us | slow_cold | 0 | 1.1035 | met on the schematic |
+| Output peak-to-peak in a quiet microsecond after the supply ramp, reset and amplify configuration | at most 1 | 0.64927 | mV | slow_cold | 0.004706 | 0.64927 | met on the schematic |
 | CDS gain of the model against the transistors at the same corner | at most 0.5 |  | % |  |  |  | not measured |
 | Growth with the reverse bias of the largest 1 us decaying-sine p-well disturbance within a fixed input-referred error | at least 30 |  | % |  |  |  | not measured (stretch) |
 | Self-checking sequencer testbench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -77,29 +91,39 @@ lists these with every other open item.
 | Setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 175.84 | ns | tt | 175.84 | 175.84 | met |
 | Hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 0.15859 | ns | tt | 0.15859 | 0.15859 | met |
 | Violations after detailed routing of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Gate-to-body voltage of M1 over every read, the over-range read included | at most 1.98 | 1.8845 | V | fast_hot | 1.8176 | 1.8845 | met on the schematic |
-| Lowest gate voltage of M1, over-range read with the photodiode driven to ground | at least -0.3 | 0.29712 | V | tt | 0.29712 | 0.32726 | met on the schematic |
-| Column level after reset, above the 0.55 V that the cascoded load needs plus an 80 mV read | at least 0.7 | 1.5391 | V | slow_cold | 1.5391 | 2.1269 | met on the schematic |
-| Gate-to-body voltage of M1 through both supply ramps | at most 1.98 | 1.8135 | V | slow_cold | 1.7263 | 1.8135 | met on the schematic |
-| Open-loop gain with the output at the top of an 80 mV read | at least 57 | 74.18 | dB | slow_cold | 74.18 | 77.565 | met on the schematic |
-| CDS gain of a 50 us exposure of steady light, the row held after SHR | at least 3.92, at most 4.08 | 4.028 | V/V | fast_hot | 4.0008 | 4.028 | met on the schematic |
+| Gate-to-body voltage of M1 over every read, the over-range read included | at most 1.98 | 1.8668 | V | fast_hot | 1.829 | 1.8668 | met on the schematic |
+| Lowest gate voltage of M1, over-range read with the photodiode driven to ground | at least -0.3 | 0.31136 | V | slow_cold | 0.31136 | 0.3487 | met on the schematic |
+| Column level after reset, above the 0.55 V that the cascoded load needs plus an 80 mV read | at least 0.7 | 1.536 | V | slow_cold | 1.536 | 2.1192 | met on the schematic |
+| Gate-to-body voltage of M1 through both supply ramps | at most 1.98 | 1.8332 | V | slow_cold | 1.7577 | 1.8332 | met on the schematic |
+| Open-loop gain with the output at the top of an 80 mV read | at least 57 | 71.063 | dB | slow_cold | 71.063 | 74.708 | met on the schematic |
+| CDS gain of a 50 us exposure of steady light, the row held after SHR | at least 3.92, at most 4.08 | 4.0127 | V/V | fast_hot | 3.9944 | 4.0127 | met on the schematic |
 | Input edges after which a level shifter failed to switch, all three shifters both ways | at most 0 | 0 |  | tt vddpix=3.0 | 0 | 0 | met on the schematic |
 | Every shifter powers up with OUT_N high, RS and RST off and AZ closed | at least 1 | 1 |  | tt vddpix=3.0 | 1 | 1 | met on the schematic |
-| Slowest allowed OUT_N rising edge, AZ closing softly | at least 200 | 216.84 | ns | fast_hot vddpix=3.6 | 216.84 | 313.68 | met on the schematic |
-| OUT_N falling edge, RS turning on slowly | at least 100 | 108.53 | ns | fast_hot vddpix=3.6 | 108.53 | 153.05 | met on the schematic |
-| Bias current error 20 us after VDDA is applied steady with the bias forced into its zero-current state | at most 2 | 0.00077222 | % | tt | 0.00017985 | 0.00077222 | met on the schematic |
-| Bias current error 1 ms after a 10 ms VDDA ramp | at most 2 | 0.00017536 | % | fast_hot | 3.5778e-05 | 0.00017536 | met on the schematic |
-| Lowest column level of a normal read above the level where the column load loses 1 % of its current | at least 0.3 | 1.2151 | V | slow_cold | 1.2151 | 1.6366 | met on the schematic |
-| Column level held by the clamp with the photodiode driven to ground | at least 0.5 | 0.60636 | V | slow_cold | 0.60636 | 1.1763 | met on the schematic |
-| Clamp current during a normal read, 0.5 % of the column current | at most 20 | 0.056614 | nA | fast_hot | 3.1641e-06 | 0.056614 | met on the schematic |
-| Output step when AZ opens, rest level to SHR, the share of the gain-error budget | at most 5 | 6.1484 | mV | fast_hot | 4.2784 | 6.1484 | missed on the schematic |
+| Slowest allowed OUT_N rising edge, AZ closing softly | at least 200 | 247.77 | ns | fast_hot vddpix=3.6 | 247.77 | 359.04 | met on the schematic |
+| OUT_N falling edge, RS turning on slowly | at least 100 | 127.58 | ns | fast_hot vddpix=3.6 | 127.58 | 181.25 | met on the schematic |
+| Bias current error 20 us after VDDA is applied steady with the bias forced into its zero-current state | at most 2 | 0.0004168 | % | tt | 1.4184e-05 | 0.0004168 | met on the schematic |
+| Bias current error 1 ms after a 10 ms VDDA ramp | at most 2 | 0.00014658 | % | slow_cold | 3.987e-06 | 0.00014658 | met on the schematic |
+| Lowest column level of a normal read above the level where the column load loses 1 % of its current | at least 0.3 | 1.2097 | V | slow_cold | 1.2097 | 1.6201 | met on the schematic |
+| Column level held by the clamp with the photodiode driven to ground | at least 0.5 | 0.60477 | V | slow_cold | 0.60477 | 1.1726 | met on the schematic |
+| Clamp current during a normal read, 0.5 % of the column current | at most 20 | 0.056681 | nA | fast_hot | 3.1641e-06 | 0.056681 | met on the schematic |
+| Output step when AZ opens, rest level to SHR, the share of the gain-error budget | at most 5 | 4.6285 | mV | fast_hot | 3.3372 | 4.6285 | met on the schematic |
+| Rise of the amplifier's rest level with the p-well at -0.8 V against 0 V, the threshold shift of M1 | at least 0.1 | 0.15511 | V | slow_cold | 0.15511 | 0.15984 | met on the schematic |
+| CDS gain of reads near 10 and 80 mV on the amplifier with its bias, every mismatch sample | at least 3.92, at most 4.08 | 4.0114 | V/V | tt sample 22 | 3.989 | 4.0114 | met on the schematic |
+| Sample sigma of the CDS gain of the 80 mV read, a third of the 2 % band | at most 0.0267 | 0.001637 | V/V | tt, sigma of 30 samples | 0.001637 | 0.001637 | met on the schematic |
+
+The drawn amplifier core alone (DRC in KLayout and Magic with no violation, LVS in netgen
+with 16 devices and 9 ports matched, wiring 229 fF):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Open-loop DC gain of the drawn amplifier at the reset operating point, p-well at -0.8 V | at least 60 | 73.879 | dB | fast_hot | 73.879 | 76.111 | met |
 
 ## Getting started
 
-The channel needs ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with NumPy
-and pytest, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which
-judges every figure against the locked limits. Only a run whose last line is
-SIGNOFF PASS is signed off.
+The channel needs ngspice, Yosys (with read_slang), Icarus Verilog, Magic, netgen,
+KLayout, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the
+sign-off command `signoff`, which judges every figure against the locked limits. Only a
+run whose last line is SIGNOFF PASS is signed off.
 
 On a fresh machine, from the top of the checkout, this builds the sequencer and runs
 the whole channel at the typical corner, printing its reads:
@@ -110,11 +134,30 @@ This runs the tests of the project's own measurement code:
 
     make test
 
-The whole sign-off (every bench at every corner, about 7 minutes on 8 cores) is
-`make signoff`, and CI runs `.ci/run`. Rows not met yet are listed, with their
-figures and reasons, in `signoff/pending`.
+The amplifier core is drawn by one Magic script, layout/ondra_amp.tcl. This writes
+build/layout/ondra_amp.mag and .gds and prints the drawn well areas, and
+`make layout-png` redraws doc/ondra_amp_layout.png from the GDS:
+
+    make layout
+
+The sign-off has two configurations: signoff/ondra.toml runs every bench of the
+channel at the tt, slow_cold and fast_hot corners with the amplifier simulated from
+its extracted layout, and signoff/ondra_amp.toml checks the drawn core alone (DRC in
+KLayout and Magic, LVS in netgen, open-loop gain on the extraction). `make signoff` runs
+both, and CI runs `.ci/run`, which prints each configuration's time. Rows not met yet
+and parts not built yet are listed, with their figures and reasons, in
+`signoff/pending`.
+
+Every block's shortest bench at the crossings of the specification's ranges (slow
+transistors with fast passives and the other way round, both temperatures, both pixel
+rails) runs outside CI, in about half an hour on 8 cores:
+
+    make crossings
+
+Its record is doc/crossings.rst.
 
 ## Documents
 
 - doc/design_review.rst holds the review of the plan, with the run that covers each finding.
 - doc/design_notes.rst holds each design failure met while building, with its cause and fix.
+- doc/crossings.rst holds the record of the last crossings run and what the crossings found.
