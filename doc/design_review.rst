@@ -5,10 +5,11 @@ The plan was reviewed before design work by working concrete cases through it
 at the worst corner. Each finding below has a fix in the plan or in the circuit,
 and the bench, row or test that covers it. Findings R1 to R12 come from the
 first review of the architecture. Findings S1 to S5 come from a second reading of
-the plan and the specification, in which nothing was simulated. Findings C1 to C9
+the plan and the specification, in which nothing was simulated. Findings C1 to C8
 come from a review of the channel as first built on schematics, which reran the
 project's own benches at the corners and at crossings of the specification's
-ranges. Findings L1 to L5 come from a review of the plan for the drawn core, the
+ranges; C9 comes from the crossings run of the channel with its drawn amplifier
+(doc/crossings.rst). Findings L1 to L5 come from a review of the plan for the drawn core, the
 model and the faults, backed by two short runs of the loop and p-well decks.
 
 .. list-table::
@@ -219,9 +220,9 @@ model and the faults, backed by two short runs of the loop and p-well decks.
        follows that step through Cin. The row meets -0.3 V; nothing changed.
      - row ``gate_floor`` at every crossing and CI corner
    * - C9
-     - At ss, 125 C, 1.62 V with low resistors, a crossing first run with the
-       present configuration, top_gain read 47.4 dB against 57 dB, the
-       80 mV read's gain 3.9037, and ramp_stability 4.75 mV. The constant-gm
+     - At ss, 125 C, 1.62 V with low resistors, top_gain read 47.4 dB
+       against 57 dB, the 80 mV read's gain 3.9037, and ramp_stability
+       4.75 mV. The constant-gm
        bias runs the amplifier at 23 uA there, which leaves the pMOS cascode
        in triode at the top of the read; and the bias core settles slowly
        after the supply ramp.
