@@ -154,10 +154,11 @@ Replica sink left VBP off the core at low VDDA
    mirror (ramp bench at tt, VDDPIX first, extracted amplifier, both with the
    11 uA amplifier of that time). At ff, -40 C, 1.98 V with high resistors,
    where the core runs at its lowest current and recovers slowest, the same
-   charge cost 2.21 mV (2.40 mV with the present amplifier current, crossings
-   run of commit b98a64f) against 0.34 mV with the plain mirror, so the copy had moved the miss
-   from one crossing to another. Two attempts followed, on the ramp bench at
-   that crossing with VDDPIX 3.0 V (extracted amplifier, 13.8 uA bias):
+   charge cost 2.21 mV (2.40 mV with the present amplifier current,
+   crossings run of commit b98a64f) against 0.34 mV with the plain mirror,
+   so the copy had moved the miss from one crossing to another. Two attempts
+   followed, on the ramp bench at that crossing with VDDPIX 3.0 V (extracted
+   amplifier, 13.8 uA bias):
 
    #. The copy at the core's own current, four 4x units over one resistor
       and two diode units, with half the gate area: 1.03 mV, and 0.87 mV at
@@ -198,12 +199,14 @@ Settling at fast, hot, 1.98 V with high resistors
    than the core: the amplifier takes 13.8 uA instead of 11 uA, and gm1 reads
    166 uS at tt, 152 uS at slow_cold and 152 uS at ss, -40 C, 1.62 V with high
    resistors (loop bench), and 133 uS at the crossing itself, where settling
-   is now 1.964 us (crossings run, extracted amplifier). The price is
-   headroom at ss, 125 C, 1.62 V with low resistors (next note). A sign-off run of
-   the CI configuration with this bias met every row and read a power of
-   94.9 uW at tt, pwell_rejection of 2.34 dB at fast_hot and top_gain of
-   71.1 dB at slow_cold, where the last README table, on schematics with the
-   11 uA amplifier, had read 90.1 uW, 2.44 dB and 74.2 dB.
+   is now 1.964 us (crossings run, extracted amplifier). This leaves the
+   plan's design point of gm1 near 150 uS at 10 to 12 uA. The price is
+   headroom at ss, 125 C, 1.62 V with low resistors (next note). The
+   sign-off of commit a2489dc (amplifier extracted) met every row and read a
+   power of 94.9 uW at tt, pwell_rejection of 2.34 dB at fast_hot and
+   top_gain of 71.1 dB at slow_cold, where the earlier README table, on
+   schematics with the 11 uA amplifier, had read 90.1 uW, 2.44 dB and
+   74.2 dB.
 
 Top of the read at ss, 125 C, 1.62 V with low resistors
    top_gain read 47.4 dB against 57 dB at ss, 125 C, 1.62 V with low
@@ -221,8 +224,8 @@ Top of the read at ss, 125 C, 1.62 V with low resistors
    the loop deck at that corner (schematic amplifier, 13.8 uA bias):
 
    #. VCP diode of W=1.5 instead of 1, raising VCP: 50.4 dB, and dc_gain
-      fell to 67 to 71 dB over the four corners run, from 71.7 to 75.7 dB, as the
-      load lost its margin.
+      fell to 67 to 71 dB over the four corners run, from 71.7 to 75.7 dB,
+      as the load lost its margin.
    #. VCP diode of W=2: 50.5 dB.
    #. Cascode at L=0.5, for a lower VDSAT: 45.3 dB, because the lower VSG
       pulls its source down and the margin goes to the load.
@@ -244,13 +247,15 @@ Output drift after the supply ramp at ss, 125 C, 1.62 V with low resistors
    ramp_stability read 5.50 mV against 1 mV at ss, 125 C, 1.62 V with low
    resistors and VDDPIX 3.6 V, VDDPIX first, in the reset microsecond (ramp
    bench, crossings configuration, extracted amplifier; 4.88 mV with the
-   11 uA bias, 4.75 mV with the present replica of the note above). The VDDPIX-first half of the deck, rerun with the bias nodes
-   saved, shows the fast start letting go at 19.6 us, 1.4 us before VDDA
-   stops, and the core's diode line nb still rising by 13 mV in the 2 us after
-   VDDA has stopped (run before the replica was halved). VBP follows, and the
-   output's rest level with it, by 5.5 mV across the quiet microsecond. Why the core settles so slowly at
-   that crossing has not been found yet, no fix has been tried, and the row
-   stays in signoff/pending for that crossing.
+   11 uA bias, 4.75 mV with the present replica of the note above). The
+   VDDPIX-first half of the deck, rerun with the bias nodes saved (extracted
+   amplifier, before the replica was halved), shows the fast start letting
+   go at 19.6 us, 1.4 us before VDDA stops, and the core's diode line nb
+   still rising by 13 mV in the 2 us after VDDA has stopped. VBP follows,
+   and the output's rest level with it, by 5.5 mV across the quiet
+   microsecond. Why the core settles so slowly at that crossing has not been
+   found yet, no fix has been tried, and the row stays in signoff/pending
+   for that crossing.
 
 Column load current 5 % low
    A plain mirror from the core left the column load 5 % under 4 uA, because
@@ -381,8 +386,8 @@ Edges too fast with low-resistance poly
    the CI corners alone, where slow_cold and fast_hot move resistor and
    transistor the same way. Both edge resistors went up by about a fifth
    (rup 51 to 59 um, rdn 24 to 29 um), which gives 211 and 107 ns at ss and
-   223 and 113 ns at ff (lshift bench, crossings configuration) and 356 and
-   180 ns at slow_cold.
+   223 and 113 ns at ff (lshift bench, crossings configuration, schematic)
+   and 356 and 180 ns at slow_cold (lshift bench, schematic).
 
 Bench passed with no VDDPIX
    toggle_fails read 0 with VDDPIX missing, because the test compares with the

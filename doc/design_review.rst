@@ -8,9 +8,10 @@ first review of the architecture. Findings S1 to S5 come from a second reading o
 the plan and the specification, in which nothing was simulated. Findings C1 to C8
 come from a review of the channel as first built on schematics, which reran the
 project's own benches at the corners and at crossings of the specification's
-ranges; C9 comes from the crossings run of the channel with its drawn amplifier
-(doc/crossings.rst). Findings L1 to L5 come from a review of the plan for the drawn core, the
-model and the faults, backed by two short runs of the loop and p-well decks.
+ranges; C9 comes from the crossings run of the channel with its drawn
+amplifier (doc/crossings.rst). Findings L1 to L5 come from a review of the plan
+for the drawn core, the model and the faults, backed by two short runs of the
+loop and p-well decks.
 
 .. list-table::
    :header-rows: 1
