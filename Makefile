@@ -3,7 +3,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all seq channel test signoff clean layout layout-png crossings
+.PHONY: all seq channel test signoff clean layout layout-png crossings model-records plots
 
 all: seq
 
@@ -38,6 +38,10 @@ layout-png: layout
 channel: seq layout
 	signoff sim signoff/ondra.toml channel --corner tt
 
+# Datasheet plots in doc/plots/, from ngspice runs with the extracted amplifier, in build/plots
+plots: seq layout
+	$(PYTHON) scripts/datasheet_plots.py
+
 # Every block's shortest bench at the crossings of the specification's ranges, outside CI.
 # -v makes the log hold the sign-off's line for every row, which the table copies.
 CROSSINGS := build/crossings
@@ -53,6 +57,28 @@ crossings: seq layout
 	@echo "log in build/crossings.log, table in doc/crossings_table.rst"
 	@tail -n 1 build/crossings.log
 	@tail -n 1 build/crossings.log | grep -qE '^SIGNOFF (PASS|OPEN)'
+
+# The model's long records at the three sign-off corners: the CDS transfer over 0 to 80 mV with its
+# linearity, and the p-well disturbance against its amplitude. Each corner's model bench run
+# leaves its block runs and reads in its folder, and the records are computed from those.
+MODEL_RUNS := build/model_records
+MODEL_CORNERS := tt slow_cold fast_hot
+
+model-records: seq layout
+	mkdir -p $(MODEL_RUNS)
+	for corner in $(MODEL_CORNERS); do \
+		rm -rf $(MODEL_RUNS)/$$corner; \
+		signoff sim signoff/ondra.toml model --corner $$corner --out $(MODEL_RUNS)/$$corner \
+			> $(MODEL_RUNS)/$$corner.log 2>&1 || { cat $(MODEL_RUNS)/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) model/model_records.py linearity \
+		$(foreach corner,$(MODEL_CORNERS),$(corner)=$(MODEL_RUNS)/$(corner)/spec/model/$(corner)) \
+		> $(MODEL_RUNS)/linearity.part
+	mv $(MODEL_RUNS)/linearity.part doc/model_linearity.rst
+	$(PYTHON) model/model_records.py disturbance \
+		$(foreach corner,$(MODEL_CORNERS),$(corner)=$(MODEL_RUNS)/$(corner)/spec/model/$(corner)) \
+		> $(MODEL_RUNS)/disturbance.part
+	mv $(MODEL_RUNS)/disturbance.part doc/model_disturbance.rst
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -418,3 +418,34 @@ Flip-flops took D at a falling clock edge
    trtol=1 the sequencer runs exactly at both, so the channel and ramp benches
    set it, and both stop with an error when AZ does not close 0.2 us after
    SHS (2.2 us at the clock stop).
+
+Model
+-----
+
+Kick residue of one pole was a third of the transistors'
+   The first model took the residue at SHR as the measured kick times
+   exp(-(t_SHR - t_open) / tau), with tau = 74.5 ns from gm, the load and the
+   feedback factor. At tt it gave 0.042 mV, where the empty read showed
+   0.173 mV at OUT (model decks at tt, extracted amplifier). That is 1.3 % of
+   gain on a 10 mV read. Two things make the tail slower. AZH keeps falling
+   with a time constant of about 68 ns after the switch opens and feeds the
+   gate through the switch's overlap, and the column's 20 kOhm and 1.5 pF sit
+   in the feedback network, so the loop's slow mode is 99 ns. The model now
+   solves a network of the gate, OUT and the column driven by the read's AZH
+   waveform, with the channel charge as one impulse at the switch's opening
+   sized to the measured kick. It gives 0.119 mV against the transistors'
+   0.133 mV of residue less the column's share (model bench at tt).
+
+Noise plot named by a counter
+   ``setplot noise1`` failed in the block deck, because ngspice numbers its
+   plots across all analyses of the run. The deck takes the plot before the
+   totals with ``setplot previous``.
+
+Bias noise above its share of the budget
+   The plan gave the bias 50 uV of the 170 uV read-noise budget. The noise
+   bench's per-device spectra put it at 101 uV at fast_hot and 74 uV at tt
+   and 27 C (make plots, noise_contributions.png, extracted amplifier). The
+   pixel with the column load gives 127 uV against the plan's 99 uV (70 uV
+   thermal with 50 uV of flicker from each). The total, 182 uV at fast_hot,
+   still meets the 300 uV limit, so the bias and its filters are left as they
+   are.

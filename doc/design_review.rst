@@ -11,7 +11,11 @@ project's own benches at the corners and at crossings of the specification's
 ranges; C9 comes from the crossings run of the channel with its drawn
 amplifier (doc/crossings.rst). Findings L1 to L5 come from a review of the plan
 for the drawn core, the model and the faults, backed by two short runs of the
-loop and p-well decks.
+loop and p-well decks. Findings M1 to M8 come from a review of the model as
+built, by a reader who had only the specification, the plan's Model and Faults
+sections and the model's own files. It ran the model bench at tt, slow_cold and
+fast_hot and worked its cases with copies of the model that each carried one
+planted slip.
 
 .. list-table::
    :header-rows: 1
@@ -263,11 +267,73 @@ loop and p-well decks.
      - serious
      - The model reads Cin and Cf from the netlist and prints its own CDS gain,
        held at 3.92 to 4.08 by a row of the project's own.
-     - not built yet (the model is on the pending list)
+     - row ``model_cds_gain`` and the fault ``cin_unit_narrow``, which takes
+       it to 3.904 at tt while ``model_gain`` stays met
    * - L5
      - Without the kick's residue at SHR the model cannot agree within 0.5 %
        on a 10 mV read.
      - serious
      - The model carries the residue from the kick of its transistor read and
-       its own closed-loop time constant, and is compared at 10, 40 and 80 mV.
-     - not built yet (the model is on the pending list)
+       its own closed-loop response, and is compared at 10, 40 and 80 mV. A
+       single pole left the residue at a third of the transistors' (design
+       notes), so the response is that of a network of the gate, OUT and the
+       column, driven by the read's AZH waveform.
+     - row ``model_gain`` at every corner
+   * - M1
+     - The AZH overlap feed of the kick with its sign flipped passed every
+       test, since every test network had no overlap capacitance. At tt the
+       residue fell from 0.119 to 0.006 mV and model_gain rose to 0.31 %,
+       still met.
+     - serious
+     - A test of a falling AZH through the overlap, with its residue known
+       for a single pole.
+     - tests/test_model.py
+   * - M2
+     - The disturbance error divided by the gain squared passed every test,
+       because the only test of its size used a gain of 1. The 30 mV error at
+       tt fell from 5832 to 1461 uV, and the stretch figure did not move.
+     - serious
+     - The slow-burst test repeated with a gain of 4.
+     - tests/test_model.py
+   * - M3
+     - The p-well's capacitive paths were not pinned. Their columns swapped in
+       the block run's parser, or the gate feed's sign flipped, moved the
+       stretch figure at tt from 36.4 % to 39.9 % or 41.7 %.
+     - minor
+     - A test of the gate feed's size and sign, and the parser test reads
+       every capacitance column.
+     - tests/test_model.py
+   * - M4
+     - The network built from the block runs had no test, so counting Cf
+       twice in OUT's load passed, and at fast_hot it even agreed better with
+       the transistors.
+     - minor
+     - A test of the network built from a block log.
+     - tests/test_model.py
+   * - M5
+     - The read rows were printed to six figures, which puts 10 uV steps on
+       column levels near 1.5 V. At fast_hot model_gain read 0.071 % where it
+       was 0.107 %.
+     - minor
+     - The read deck prints the SHR-to-SHS differences, taken in ngspice.
+     - model bench, ``model_gain`` at every corner
+   * - M6
+     - The model's kick residue is low against the transistors', by 14 % at
+       tt and 39 % at fast_hot.
+     - minor
+     - None. At fast_hot it is 0.11 % of gain on a 10 mV read, inside the
+       0.5 % band. The shortfall is stated in the model's module.
+     - model bench, ``residue_mv`` and ``read_residue_mv``
+   * - M7
+     - kT/C was printed at the gate, beside noise and offset at the column.
+     - minor
+     - Printed at the column, times Ctot / Cin.
+     - model bench, ``ktc_uv``
+   * - M8
+     - The model's Cin and Cf are the netlist's MIM units plus the wiring that
+       the block run measures, so they equal the block run's. The netlist only
+       bounds them to 10 %, while the row's text said "read from the netlist".
+     - minor
+     - The row's text and doc/model.rst say what is used. The narrow Cin unit
+       is caught, because the block run measures it.
+     - row ``model_cds_gain`` and its fault

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Writes a sign-off run's table with the source of each figure, for the datasheet and README."""
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from amp_extracted import judge  # noqa: E402
+
+HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+SOURCES = {
+    "model": "model, on the extracted amplifier",
+    "extracted": "extracted amplifier, other blocks schematic",
+    "schematic": "schematic",
+    "logic_sim": "RTL in Icarus",
+    "logic_flow": "routed layout of the sequencer",
+}
+
+
+class Unreadable(Exception):
+    pass
+
+
+def load_rows(config):
+    """Rows of a configuration and its include, by their words in the table."""
+    try:
+        data = tomllib.loads(config.read_text())
+        rows = list(data.get("spec", []))
+        if "include" in data:
+            included = tomllib.loads((ROOT / data["include"]).read_text())
+            rows += included.get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise Unreadable(f"{config}: {error}") from error
+    by_words = {}
+    for row in rows:
+        if "about" not in row or "figure" not in row:
+            raise Unreadable(f"{config}: row {row.get('name')} has no about or figure")
+        by_words[row["about"]] = row
+    if not by_words:
+        raise Unreadable(f"{config} has no rows")
+    return by_words
+
+
+def read_table(path):
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise Unreadable(f"{path}: {error}") from error
+    if len(lines) < 3:
+        raise Unreadable(f"{path} holds no row")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if header != HEADER:
+        raise Unreadable(f"{path}: header {header}, expected {HEADER}")
+    entries = []
+    for number, line in enumerate(lines[2:], start=3):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(HEADER) or not line.startswith("|"):
+            raise Unreadable(f"{path}:{number}: {len(cells)} cells, expected {len(HEADER)}")
+        entries.append(dict(zip(HEADER, cells)))
+    return entries
+
+
+def bench_source(bench, run):
+    """Where a bench's figures come from, read from the netlists of its runs."""
+    if bench in ("model", "logic_sim", "logic_flow"):
+        return SOURCES[bench]
+    files = sorted((run / "spec" / bench).glob("*/cells.spice"))
+    if not files:
+        raise Unreadable(f"no run of bench {bench} under {run}/spec")
+    verdicts = set()
+    for path in files:
+        try:
+            verdicts.add(judge(path.read_text()))
+        except (OSError, ValueError) as error:
+            raise Unreadable(f"{path}: {error}") from error
+    if "schematic" in verdicts and "extracted" in verdicts:
+        raise Unreadable(f"bench {bench} ran the amplifier both extracted and as a schematic")
+    return SOURCES["extracted"] if "extracted" in verdicts else SOURCES["schematic"]
+
+
+def source(row, run):
+    bench, _, figure = row["figure"].partition(".")
+    if not figure:
+        raise Unreadable(f"row {row.get('name')}: figure {row['figure']} names no bench")
+    return bench_source(bench, run)
+
+
+def status(words):
+    for verdict in ("met", "missed", "not measured"):
+        if words.startswith(verdict):
+            return verdict + (" (stretch)" if "stretch" in words else "")
+    raise Unreadable(f"unknown status {words!r}")
+
+
+def build(config, table, run):
+    rows = load_rows(config)
+    built = []
+    for entry in read_table(table):
+        if entry["Row"] not in rows:
+            raise Unreadable(f"{table}: no row of {config} reads {entry['Row']!r}")
+        row = rows[entry["Row"]]
+        built.append([row["name"], entry["Row"], entry["Limit"], entry["Worst"], entry["Unit"],
+                      entry["Where"], status(entry["Status"]), source(row, run)])
+    return built
+
+
+def markdown(built):
+    lines = ["| Row | What | Limit | Worst | Unit | Where | Status | Source |",
+             "|---|---|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(cells) + " |" for cells in built]
+    return "\n".join(lines) + "\n"
+
+
+def restructured(built):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 14 34 12 9 5 12 8 14", ""]
+    for cells in [["Row", "What", "Limit", "Worst", "Unit", "Where", "Status", "Source"]] + built:
+        lines.append("   * - " + (cells[0] or " "))
+        lines += ["     - " + (cell or " ") for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("config", type=Path)
+    parser.add_argument("run", type=Path, help="the run's folder, holding spec/table.md")
+    parser.add_argument("--format", choices=["md", "rst"], default="rst")
+    arguments = parser.parse_args(argv)
+    try:
+        built = build(arguments.config, arguments.run / "spec" / "table.md", arguments.run)
+    except Unreadable as error:
+        sys.exit(f"datasheet_table: {error}")
+    print(markdown(built) if arguments.format == "md" else restructured(built), end="")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
