@@ -169,9 +169,51 @@ Replica sink left VBP off the core at low VDDA
       A resistor of another length is no copy of the core's, whose ends do
       not scale, so VBP sat off the core again.
 
-   The crossing at ff with high resistors stays listed in signoff/pending
-   with its figure from the crossings run. The cure is a release that puts no
-   channel charge on VBP; it is not built yet.
+   Those two attempts left 1.03 mV at ff, -40 C with high resistors, and the
+   next entry has the release that cured it.
+
+Fast start let go off the core at ss, 125 C and on VBP at ff, -40 C
+   With VDDPIX first, ramp_stability read 4.75 mV at ss, 125 C, 1.62 V with
+   low resistors and VDDPIX 3.6 V, and 1.03 mV at ff, -40 C, 1.98 V with high
+   resistors and VDDPIX 3.0 V (ramp bench with those crossings added to
+   signoff/ondra.toml, extracted amplifier). Traces of the bias nodes in the
+   VDDPIX-first half of the deck, run on its own with ngspice, showed two
+   causes.
+
+   At ss and 125 C the core starts only once VDDA is near 1.1 V, with nb near
+   0.8 V. The nMOS switch that tied the replica sink's gate to nb could hardly
+   pass it while VDDA was 1.2 to 1.3 V, so the sink's gate sat 0.13 to 0.19 V
+   short and VBP 29 to 74 mV above the core. The fast start let go with VBP
+   still 29 mV off, and the core's diode node, which its positive feedback
+   makes slow, took about 0.8 us to pull the 20 pF of VBP back. At ff and
+   -40 C the sink's gate was pulled down after the diode had opened, so the
+   sink kept drawing from VBP (1.4 mV) and the switch from nb dipped nb by
+   8 mV.
+
+   Six variants were screened first on that half of the deck with ngspice
+   alone. Halving the timer current cured ss at 125 C (0.21 mV) but moved the
+   release at ff, -40 C into the amplify microsecond (0.80 mV), since the
+   timer follows the core's current, which differs 2.5 times between the two
+   crossings. Two attempts were then recorded on the ramp bench at both
+   crossings:
+
+   #. The sink's gate comes from a copy of the core's 1x side, with no switch
+      from nb, and the whole replica sits on its own node behind one nMOS
+      series switch (W=2) that opens on the same edge as the diode, so the
+      replica's channel charge stays off VBP: 0.831 and 0.190 mV.
+   #. As the first, with the replica at twice the core's current (two 4x
+      copies with their own resistors), a series switch of W=4 for less drop
+      on a rising VDDA, and a half-size dummy on VBP that takes back the
+      switch's own charge (0.4 mV at ff, -40 C without it): 0.613 and
+      0.180 mV. This is the circuit now.
+
+   With it the ramp bench reads 0.041 mV at tt, 0.106 mV at slow_cold and
+   0.222 mV at fast_hot, against 0.213, 0.649 and 0.243 mV before, and
+   0.094 mV at ss, -40 C, 1.62 V with low resistors. The bias starts 0.19 us
+   sooner at slow_cold. The loop bench at slow_cold did not move, and at
+   fast_hot gm1 read 177.44 against 177.45 uS, because VBP now sits 33 uV
+   below the core's diode instead of 48 uV (fewer off devices leak from it).
+   The whole crossings run of the change is in doc/crossings.rst.
 
 Settling at fast, hot, 1.98 V with high resistors
    Settling read 2.067 us at ff, 125 C, 1.98 V, high resistors and caps and

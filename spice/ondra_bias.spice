@@ -69,7 +69,7 @@ xmc VCNC VCNC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 nf=1 ad=0.29 as=0.29 
 
 * fast start of the filtered lines
 * The filters would take several time constants to follow the core after a start, so for a few
-* microseconds after the kick a copy of the core's output branch at its own current
+* microseconds after the kick a copy of the core's output branch at twice its current
 * drives VBP, and VBNC is shorted past its resistor. A timer charged by a core copy ends it.
 xmq1 timer vbp_core VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.8 L=1 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 0.34 uA, an eighth of a core unit
 xmq2 timer su VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the timer while the kick is armed
@@ -83,25 +83,45 @@ xmq6 fast_n fast_soft VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12
 xmq7 fast fast_n VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
 xmq8 fast fast_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
 
-* VBP replica, 5.5 uA while fast
-* A copy of the core's output branch, two diode units over the 4x side's four units and its
-* resistor, so the replica sees the core's VDS at any VDDA. A plain mirror sink sat at
-* VDS = VBP and left VBP 3 to 4 mV off the core at ss and 1.62 V. Its gates are switched, not
-* its channels, so no switch drop moves the replica's VSG. At the end the sink turns off one
-* gate delay before the diode, because a sink left alone pulled VBP down by 10 mV. The sink's
-* channel charge goes into VBP as it lets go; a copy at twice this size dumped twice the charge,
-* which cost 2.4 mV on the output at ff, -40 C, 1.98 V with high resistors.
-xmr1a VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ core unit copy, diode while fast
-xmr1b VBP boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ as xmr1a
-xmg1 VBP fast boost_p VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ closes the diode, nMOS alone because a pMOS half leaked 7 nA into VBP at fast_hot
+* VBP replica, 11 uA while fast
+* A copy of the core's output branch, four diode units over two copies of the 4x side with their
+* own resistors, so the replica sees the core's VDS at any VDDA. Its gates are switched, not its
+* channels, so no switch drop moves the replica's VSG.
+* The whole replica hangs on node rep, which reaches VBP through one series switch. The switch
+* opens on the same edge as the diode, and the sink and the diode then turn off behind it, so
+* their channel charge stays off VBP. A sink released straight onto VBP pulled it down by
+* 1.4 mV at ff, -40 C with high resistors. Nothing pulls the sink hard off, because that
+* coupled rep below ground and opened the switch again.
+xmr1a rep boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ core unit copy, diode while fast
+xmr1b rep boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ as xmr1a
+xmr1c rep boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ as xmr1a
+xmr1d rep boost_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ as xmr1a
+xmg1 rep fast boost_p VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ closes the diode on rep
 xmg3 boost_p fast VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns the replica off afterwards
-xmr2a VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of a 4x core unit, sink while fast
-xmr2b VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
-xmr2c VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
-xmr2d VBP boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
+xmr2a rep boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of a 4x core unit, sink while fast
+xmr2b rep boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
+xmr2c rep boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
+xmr2d rep boost_n rs_replica VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2a
 xrr1 rs_replica VSS VSS sky130_fd_pr__res_high_po_0p35 l=17 $ copy of xrb
-xmg4 nb fast_soft boost_n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties the sink gate to nb
-xmg6 boost_n fast_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ turns the sink off afterwards
+xmr2e rep boost_n rs_replica2 VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second 4x copy, twice the current cuts the replica's lag on a rising VDDA
+xmr2f rep boost_n rs_replica2 VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2e
+xmr2g rep boost_n rs_replica2 VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2e
+xmr2h rep boost_n rs_replica2 VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmr2e
+xrr2 rs_replica2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=17 $ copy of xrb
+xmg10 rep fast VBP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries only VBP's charging current, W=4 for a small drop on a rising VDDA; nMOS alone because a pMOS half leaked 7 nA into VBP at fast_hot
+xmg11 replica_off fast VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter, rises only after the switch is open
+xmg12 replica_off fast VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
+xmg13 VBP replica_off VBP VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy, takes back the switch's charge (0.4 mV on VBP at ff, -40 C without it)
+
+* sink gate, a copy of the core's 1x side
+* An nMOS switch from nb could not pass its 0.8 V while VDDA was still low at ss and 125 C. The
+* sink then sat 0.15 V short of nb and left VBP up to 70 mV off the core.
+xmr3a boost_n boost_q VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ as xmp1a
+xmr3b boost_n boost_q VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ as xmp1b
+xmr4a boost_n boost_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmn1a
+xmr4b boost_n boost_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmn1b
+xmg7 vbp_core fast boost_q VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xmg1
+xmg8 boost_q fast VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xmg3
 
 * settling of the filtered lines after the fast start
 * The replica leaves VBP a few mV off the core, and more while VDDA is still rising. For about

@@ -121,9 +121,10 @@ with 16 devices and 9 ports matched, wiring 229 fF):
 ## Getting started
 
 The channel needs ngspice, Yosys (with read_slang), Icarus Verilog, Magic, netgen,
-KLayout, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the
-sign-off command `signoff`, which judges every figure against the locked limits. Only a
-run whose last line is SIGNOFF PASS is signed off.
+KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest
+and Matplotlib, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`,
+which judges every figure against the locked limits. Only a run whose last line is
+SIGNOFF PASS is signed off.
 
 On a fresh machine, from the top of the checkout, this builds the sequencer and runs
 the whole channel at the typical corner, printing its reads:
@@ -156,8 +157,22 @@ rails) runs outside CI, in about half an hour on 8 cores:
 
 Its record is doc/crossings.rst.
 
+The model's long records (the CDS transfer over 0 to 80 mV with its linearity, and the
+p-well disturbance against its amplitude) come from the model bench at the three
+sign-off corners, in about a minute:
+
+    make model-records
+
+The datasheet's plots come from simulations of the channel's blocks with the amplifier
+extracted, in about a minute:
+
+    make plots
+
 ## Documents
 
+- doc/datasheet.rst is the channel's datasheet, with its pins, operating conditions, the
+  specification table, the main curves and what changed from the published amplifier.
+- doc/model.rst describes the model, its parameters and equations, and holds its records.
 - doc/design_review.rst holds the review of the plan, with the run that covers each finding.
 - doc/design_notes.rst holds each design failure met while building, with its cause and fix.
 - doc/crossings.rst holds the record of the last crossings run and what the crossings found.
