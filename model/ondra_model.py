@@ -4,7 +4,7 @@ Parameters come from block runs of the amplifier with its bias (model/model_benc
 small-signal, in volts, amperes, farads and seconds.
 
 Left out, with sizes from the model bench on the extracted amplifier (figures of that bench):
-- The bias lines' answer to the AZ kick. VCP moves 6.7 to 11.2 uV and VBP 0.1 uV or less up to
+- The bias lines' answer to the AZ kick. VCP moves 6.7 to 11.2 uV and VBP 1 uV or less up to
   SHR (vcp_kick_uv, vbp_kick_uv).
 - The switch's opening itself. The network starts at rest at t_off, where AZH crosses the level at
   which the switch's conductance extrapolates to zero, and the channel charge lands there as one

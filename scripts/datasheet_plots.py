@@ -436,15 +436,19 @@ def plot_loop(path, result, corner, source):
     top.axhline(0, color="0.6", lw=1)
     bottom.axhline(-120, color="0.6", lw=1, ls=":")
     bottom.text(bottom.get_xlim()[0] * 1.5, -118, "60 deg of margin", fontsize=7, color="0.4", va="bottom")
-    top.set_ylabel("loop gain (dB)")
-    bottom.set_ylabel("loop gain phase (deg)")
+    label_frequency_axes(top, bottom, "loop gain (dB)", "loop gain phase (deg)")
+    save(figure_, path, f"Loop gain in the reset and amplify configuration, {corner}",
+         "Extracted amplifier, schematic bias. Return ratio from the closed loop's two-port impedances "
+         "at the gate and OUT, PW at -0.8 V.", source)
+
+
+def label_frequency_axes(top, bottom, top_label, bottom_label):
+    top.set_ylabel(top_label)
+    bottom.set_ylabel(bottom_label)
     bottom.set_xlabel("frequency (Hz)")
     top.legend(loc="lower left")
     for axis in (top, bottom):
         axis.grid(alpha=0.3, which="major")
-    save(figure_, path, f"Loop gain in the reset and amplify configuration, {corner}",
-         "Extracted amplifier, schematic bias. Return ratio from the closed loop's two-port impedances "
-         "at the gate and OUT, PW at -0.8 V.", source)
 
 
 def plot_pwell(path, result, corner, source):
@@ -466,12 +470,7 @@ def plot_pwell(path, result, corner, source):
                     textcoords="offset points", xytext=(8, -12), fontsize=7)
     top.axvline(PWELL_FREQUENCY, color="0.6", lw=1, ls=":")
     bottom.axvline(PWELL_FREQUENCY, color="0.6", lw=1, ls=":")
-    top.set_ylabel("OUT / VNEG (dB)")
-    bottom.set_ylabel("reduction by\nthe bias (dB)")
-    bottom.set_xlabel("frequency (Hz)")
-    top.legend(loc="lower left")
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3, which="major")
+    label_frequency_axes(top, bottom, "OUT / VNEG (dB)", "reduction by\nthe bias (dB)")
     save(figure_, path, f"P-well to output transfer in the amplify configuration, {corner}",
          "Extracted amplifier, schematic bias. PW is fed from VNEG through 1 kΩ. The specification asks for "
          "2 dB less at 1 kHz with PW at -0.8 V than at 0 V.", source)
