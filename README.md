@@ -50,73 +50,75 @@ exposure before SHS.
 
 ## Results
 
-The first table is spec/table.md of `signoff run signoff/ondra.toml` on commit a2489dc,
-at the tt, slow_cold and fast_hot corners, and the second that of
-`signoff run signoff/ondra_amp.toml` on the same commit, which judges the drawn amplifier
-core alone.
+The first table is the sign-off run of signoff/ondra.toml that `.ci/run` made on a clean
+clone of commit 76768f3, at the tt, slow_cold and fast_hot corners. It ended with
+SIGNOFF PASS, with every row met and the three planted faults caught. The second table
+is the run of signoff/ondra_amp.toml in the same CI run, which judges the drawn amplifier
+core alone. `scripts/datasheet_table.py` wrote both from the runs' tables and added the
+Source column.
 
 In every bench that runs the amplifier (channel, loop, pwell, noise, offset, read,
-exposure and ramp), ondra_amp is simulated from its extracted layout with its wiring
-capacitance. The bias, pixel, column load, clamp, level shifters and the sequencer are
-not drawn and are simulated from their schematics, as are all blocks of the column,
-lshift and bias_start benches. signoff's status column reads "on the schematic" for every
-row of the channel's table even so; CI's scripts/amp_extracted.py reads the netlist of
-each run and fails if any run that holds ondra_amp used its schematic (78 runs of that
-sign-off, all extracted). The logic rows come from Icarus and from the routed sequencer.
-The model's rows are not measured, because the model is not built yet.
-`signoff/pending` lists these with every other open item.
+exposure, ramp and the model), ondra_amp is simulated from its extracted layout with its
+wiring capacitance. The bias, pixel, column load, clamp, level shifters and sequencer
+are not drawn and are simulated from their schematics, as are all blocks of the column,
+lshift and bias_start benches. signoff's own status column reads "on the schematic" for
+every channel row even so (a pending item); CI's scripts/amp_extracted.py reads the
+netlist of each run and fails if any run that holds ondra_amp used its schematic (81
+runs in this one, all extracted). The model rows come from the model bench, which runs
+the model's block decks and transistor reads on the extracted amplifier. The logic rows
+come from Icarus and from the routed sequencer.
 
-At the crossings of the specification's ranges (doc/crossings.rst, schematic blocks with
-the extracted amplifier), top_gain, cds_gain and ramp_stability miss at ss, 125 C, 1.62 V
-with low-resistance poly, and ramp_stability also at ff, -40 C, 1.98 V with
-high-resistance poly; `signoff/pending` holds them with their figures and reasons.
+At the crossings of the specification's ranges (doc/crossings.rst, commit 54b95e3, whose
+circuits are those of 76768f3), top_gain and cds_gain miss at ss, 125 C, 1.62 V with
+low-resistance poly; `signoff/pending` holds them with their figures and reasons.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Row | What | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
-| Whole channel reads a pixel, CDS gain at the typical corner | at least 3.92, at most 4.08 | 3.9914 | V/V | tt | 3.9914 | 4.0027 | met on the schematic |
-| CDS gain for pixel swings up to 80 mV, whole channel | at least 3.92, at most 4.08 | 3.9886 | V/V | fast_hot | 3.9886 | 4.0098 | met on the schematic |
-| Output within 0.1% of its final value, from the start of the amplify phase | at most 2 | 1.729 | us | slow_cold | 1.5926 | 1.729 | met on the schematic |
-| Power from both supplies, averaged over a row | at most 170 | 94.925 | uW | tt | 94.925 | 94.925 | met on the schematic |
-| Open-loop DC gain at the reset operating point, p-well at -0.8 V | at least 60 | 73.879 | dB | fast_hot | 73.879 | 76.111 | met on the schematic |
-| Phase margin in the reset and in the amplify configuration | at least 60 | 81.982 | deg | fast_hot | 81.982 | 99.382 | met on the schematic |
-| P-well-to-output transfer at 1 kHz in the amplify phase, below that with the p-well at ground | at least 2 | 2.3365 | dB | fast_hot | 2.3365 | 3.0139 | met on the schematic |
-| Input-referred read noise after CDS, rms, excluding photodiode reset noise, estimate from .noise | at most 300 | 182.26 | uV | fast_hot temp=125 | 148.64 | 182.26 | met on the schematic |
-| Input-referred offset after CDS, untrimmed, sigma | at most 1.5 | 0.0052172 | mV | tt, sigma of 30 samples | 0.0052172 | 0.0052172 | met on the schematic |
-| Bias within 2% of its final value, from VDDA reaching 90% of its final value | at most 10 | 1.1035 | us | slow_cold | 0 | 1.1035 | met on the schematic |
-| Output peak-to-peak in a quiet microsecond after the supply ramp, reset and amplify configuration | at most 1 | 0.64927 | mV | slow_cold | 0.004706 | 0.64927 | met on the schematic |
-| CDS gain of the model against the transistors at the same corner | at most 0.5 |  | % |  |  |  | not measured |
-| Growth with the reverse bias of the largest 1 us decaying-sine p-well disturbance within a fixed input-referred error | at least 30 |  | % |  |  |  | not measured (stretch) |
-| Self-checking sequencer testbench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sequencer outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 175.84 | ns | tt | 175.84 | 175.84 | met |
-| Hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 0.15859 | ns | tt | 0.15859 | 0.15859 | met |
-| Violations after detailed routing of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Gate-to-body voltage of M1 over every read, the over-range read included | at most 1.98 | 1.8668 | V | fast_hot | 1.829 | 1.8668 | met on the schematic |
-| Lowest gate voltage of M1, over-range read with the photodiode driven to ground | at least -0.3 | 0.31136 | V | slow_cold | 0.31136 | 0.3487 | met on the schematic |
-| Column level after reset, above the 0.55 V that the cascoded load needs plus an 80 mV read | at least 0.7 | 1.536 | V | slow_cold | 1.536 | 2.1192 | met on the schematic |
-| Gate-to-body voltage of M1 through both supply ramps | at most 1.98 | 1.8332 | V | slow_cold | 1.7577 | 1.8332 | met on the schematic |
-| Open-loop gain with the output at the top of an 80 mV read | at least 57 | 71.063 | dB | slow_cold | 71.063 | 74.708 | met on the schematic |
-| CDS gain of a 50 us exposure of steady light, the row held after SHR | at least 3.92, at most 4.08 | 4.0127 | V/V | fast_hot | 3.9944 | 4.0127 | met on the schematic |
-| Input edges after which a level shifter failed to switch, all three shifters both ways | at most 0 | 0 |  | tt vddpix=3.0 | 0 | 0 | met on the schematic |
-| Every shifter powers up with OUT_N high, RS and RST off and AZ closed | at least 1 | 1 |  | tt vddpix=3.0 | 1 | 1 | met on the schematic |
-| Slowest allowed OUT_N rising edge, AZ closing softly | at least 200 | 247.77 | ns | fast_hot vddpix=3.6 | 247.77 | 359.04 | met on the schematic |
-| OUT_N falling edge, RS turning on slowly | at least 100 | 127.58 | ns | fast_hot vddpix=3.6 | 127.58 | 181.25 | met on the schematic |
-| Bias current error 20 us after VDDA is applied steady with the bias forced into its zero-current state | at most 2 | 0.0004168 | % | tt | 1.4184e-05 | 0.0004168 | met on the schematic |
-| Bias current error 1 ms after a 10 ms VDDA ramp | at most 2 | 0.00014658 | % | slow_cold | 3.987e-06 | 0.00014658 | met on the schematic |
-| Lowest column level of a normal read above the level where the column load loses 1 % of its current | at least 0.3 | 1.2097 | V | slow_cold | 1.2097 | 1.6201 | met on the schematic |
-| Column level held by the clamp with the photodiode driven to ground | at least 0.5 | 0.60477 | V | slow_cold | 0.60477 | 1.1726 | met on the schematic |
-| Clamp current during a normal read, 0.5 % of the column current | at most 20 | 0.056681 | nA | fast_hot | 3.1641e-06 | 0.056681 | met on the schematic |
-| Output step when AZ opens, rest level to SHR, the share of the gain-error budget | at most 5 | 4.6285 | mV | fast_hot | 3.3372 | 4.6285 | met on the schematic |
-| Rise of the amplifier's rest level with the p-well at -0.8 V against 0 V, the threshold shift of M1 | at least 0.1 | 0.15511 | V | slow_cold | 0.15511 | 0.15984 | met on the schematic |
-| CDS gain of reads near 10 and 80 mV on the amplifier with its bias, every mismatch sample | at least 3.92, at most 4.08 | 4.0114 | V/V | tt sample 22 | 3.989 | 4.0114 | met on the schematic |
-| Sample sigma of the CDS gain of the 80 mV read, a third of the 2 % band | at most 0.0267 | 0.001637 | V/V | tt, sigma of 30 samples | 0.001637 | 0.001637 | met on the schematic |
+| function_tt | Whole channel reads a pixel, CDS gain at the typical corner | at least 3.92, at most 4.08 | 3.9913 | V/V | tt | met | extracted amplifier, other blocks schematic |
+| cds_gain | CDS gain for pixel swings up to 80 mV, whole channel | at least 3.92, at most 4.08 | 3.9887 | V/V | fast_hot | met | extracted amplifier, other blocks schematic |
+| settling | Output within 0.1% of its final value, from the start of the amplify phase | at most 2 | 1.729 | us | slow_cold | met | extracted amplifier, other blocks schematic |
+| power | Power from both supplies, averaged over a row | at most 170 | 94.925 | uW | tt | met | extracted amplifier, other blocks schematic |
+| dc_gain | Open-loop DC gain at the reset operating point, p-well at -0.8 V | at least 60 | 73.881 | dB | fast_hot | met | extracted amplifier, other blocks schematic |
+| stability | Phase margin in the reset and in the amplify configuration | at least 60 | 81.983 | deg | fast_hot | met | extracted amplifier, other blocks schematic |
+| pwell_rejection | P-well-to-output transfer at 1 kHz in the amplify phase, below that with the p-well at ground | at least 2 | 2.3365 | dB | fast_hot | met | extracted amplifier, other blocks schematic |
+| read_noise | Input-referred read noise after CDS, rms, excluding photodiode reset noise, estimate from .noise | at most 300 | 182.26 | uV | fast_hot temp=125 | met | extracted amplifier, other blocks schematic |
+| offset_sigma | Input-referred offset after CDS, untrimmed, sigma | at most 1.5 | 0.0051392 | mV | tt, sigma of 30 samples | met | extracted amplifier, other blocks schematic |
+| startup | Bias within 2% of its final value, from VDDA reaching 90% of its final value | at most 10 | 0.91307 | us | slow_cold | met | extracted amplifier, other blocks schematic |
+| ramp_stability | Output peak-to-peak in a quiet microsecond after the supply ramp, reset and amplify configuration | at most 1 | 0.22156 | mV | fast_hot | met | extracted amplifier, other blocks schematic |
+| model_gain | CDS gain of the model against the transistors at the same corner | at most 0.5 | 0.11017 | % | fast_hot | met | model, on the extracted amplifier |
+| disturbance | Growth with the reverse bias of the largest 1 us decaying-sine p-well disturbance within a fixed input-referred error | at least 30 | 30.529 | % | fast_hot | met (stretch) | model, on the extracted amplifier |
+| logic_bench | Self-checking sequencer testbench, failed checks | at most 0 | 0 |  | tt | met | RTL in Icarus |
+| logic_reset | Sequencer outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | met | RTL in Icarus |
+| logic_setup | Setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 175.84 | ns | tt | met | routed layout of the sequencer |
+| logic_hold | Hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 | 0.15859 | ns | tt | met | routed layout of the sequencer |
+| logic_route | Violations after detailed routing of the sequencer | at most 0 | 0 |  | tt | met | routed layout of the sequencer |
+| gate_stress_read | Gate-to-body voltage of M1 over every read, the over-range read included | at most 1.98 | 1.8666 | V | fast_hot | met | extracted amplifier, other blocks schematic |
+| gate_floor | Lowest gate voltage of M1, over-range read with the photodiode driven to ground | at least -0.3 | 0.31134 | V | slow_cold | met | extracted amplifier, other blocks schematic |
+| column_reset | Column level after reset, above the 0.55 V that the cascoded load needs plus an 80 mV read | at least 0.7 | 1.536 | V | slow_cold | met | extracted amplifier, other blocks schematic |
+| gate_stress_ramp | Gate-to-body voltage of M1 through both supply ramps | at most 1.98 | 1.8332 | V | slow_cold | met | extracted amplifier, other blocks schematic |
+| top_gain | Open-loop gain with the output at the top of an 80 mV read | at least 57 | 71.063 | dB | slow_cold | met | extracted amplifier, other blocks schematic |
+| exposure_gain | CDS gain of a 50 us exposure of steady light, the row held after SHR | at least 3.92, at most 4.08 | 4.0127 | V/V | fast_hot | met | extracted amplifier, other blocks schematic |
+| lshift_toggle | Input edges after which a level shifter failed to switch, all three shifters both ways | at most 0 | 0 |  | tt vddpix=3.0 | met | schematic |
+| lshift_powerup | Every shifter powers up with OUT_N high, RS and RST off and AZ closed | at least 1 | 1 |  | tt vddpix=3.0 | met | schematic |
+| lshift_rise | Slowest allowed OUT_N rising edge, AZ closing softly | at least 200 | 247.77 | ns | fast_hot vddpix=3.6 | met | schematic |
+| lshift_fall | OUT_N falling edge, RS turning on slowly | at least 100 | 127.58 | ns | fast_hot vddpix=3.6 | met | schematic |
+| bias_hold | Bias current error 20 us after VDDA is applied steady with the bias forced into its zero-current state | at most 2 | 0.00064321 | % | tt | met | schematic |
+| bias_slow_ramp | Bias current error 1 ms after a 10 ms VDDA ramp | at most 2 | 0.00024985 | % | fast_hot | met | schematic |
+| column_load_margin | Lowest column level of a normal read above the level where the column load loses 1 % of its current | at least 0.3 | 1.2097 | V | slow_cold | met | schematic |
+| column_clamp | Column level held by the clamp with the photodiode driven to ground | at least 0.5 | 0.60477 | V | slow_cold | met | schematic |
+| clamp_leak | Clamp current during a normal read, 0.5 % of the column current | at most 20 | 0.056681 | nA | fast_hot | met | schematic |
+| az_kick | Output step when AZ opens, rest level to SHR, the share of the gain-error budget | at most 5 | 4.6284 | mV | fast_hot | met | extracted amplifier, other blocks schematic |
+| body_shift | Rise of the amplifier's rest level with the p-well at -0.8 V against 0 V, the threshold shift of M1 | at least 0.1 | 0.15511 | V | slow_cold | met | extracted amplifier, other blocks schematic |
+| mismatch_gain | CDS gain of reads near 10 and 80 mV on the amplifier with its bias, every mismatch sample | at least 3.92, at most 4.08 | 3.9874 | V/V | tt sample 7 | met | extracted amplifier, other blocks schematic |
+| mismatch_gain_sigma | Sample sigma of the CDS gain of the 80 mV read, a third of the 2 % band | at most 0.0267 | 0.0014 | V/V | tt, sigma of 30 samples | met | extracted amplifier, other blocks schematic |
+| model_cds_gain | The model's own CDS gain, Cin and Cf from the netlist's MIM units and the extracted wiring, worst of reads near 10, 40 and 80 mV | at least 3.92, at most 4.08 | 4.01 | V/V | slow_cold | met | model, on the extracted amplifier |
 
 The drawn amplifier core alone (DRC in KLayout and Magic with no violation, LVS in netgen
-with 16 devices and 9 ports matched, wiring 229 fF):
+with 16 devices and 9 ports matched, 229 fF of wiring):
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Row | What | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
-| Open-loop DC gain of the drawn amplifier at the reset operating point, p-well at -0.8 V | at least 60 | 73.879 | dB | fast_hot | 73.879 | 76.111 | met |
+| amp_dc_gain | Open-loop DC gain of the drawn amplifier at the reset operating point, p-well at -0.8 V | at least 60 | 73.881 | dB | fast_hot | met | extracted amplifier, other blocks schematic |
 
 ## Getting started
 
