@@ -476,7 +476,8 @@ Kick residue of one pole was a third of the transistors'
    solves a network of the gate, OUT and the column driven by the read's AZH
    waveform, with the channel charge as one impulse at the switch's opening
    sized to the measured kick. It gives 0.119 mV against the transistors'
-   0.133 mV of residue less the column's share (model bench at tt).
+   0.138 mV of residue less the column's share (model bench at tt,
+   residue_mv and read_residue_mv).
 
 Noise plot named by a counter
    ``setplot noise1`` failed in the block deck, because ngspice numbers its

@@ -30,7 +30,8 @@ benches/model_read.sp
 
 Cin and Cf are the MIM units found in the netlist's ondra_amp between the gate and IN or OUT,
 at the corner's MIM density and edge bias. The extraction adds 50.4 fF of wiring and fringe to
-Cin and 12.9 fF to Cf, which the block run measures and the model adds. A block run more than
+Cin and 12.9 fF to Cf at every corner (model bench on the extracted amplifier, cin_wire_ff and
+cf_wire_ff), which the block run measures and the model adds. A block run more than
 10 % from the netlist stops the bench.
 
 Equations
