@@ -19,21 +19,27 @@ build/seq/ondra_seq.json: rtl/ondra_seq.sv scripts/synth_seq.ys build/seq/hd_tt.
 build/seq/ondra_seq.sp: build/seq/ondra_seq.json scripts/seq_to_spice.py
 	$(PYTHON) scripts/seq_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
 
-# The drawn amplifier core: Magic places the kit's device generators (layout/ondra_amp.tcl) and
-# writes build/layout/ondra_amp.mag and .gds; the log ends with the drawn well areas.
+# The drawn blocks: one Magic script each, layout/BLOCK.tcl, places the kit's device generators and
+# writes build/layout/BLOCK.mag and .gds; each log ends with the drawn areas that the benches' well
+# junctions take.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/ondra_amp.gds build/layout/ondra_amp.mag
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ondra_amp.tcl < /dev/null > build/layout/ondra_amp.log 2>&1
-	@test -s build/layout/ondra_amp.gds || { tail -20 build/layout/ondra_amp.log; echo "layout: no GDS written"; exit 1; }
-	@grep -E '^(pw|dnw)_(area_um2|perimeter_um) = ' build/layout/ondra_amp.log
+	@for block in $(LAYOUTS); do \
+		rm -f build/layout/$$block.gds build/layout/$$block.mag; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null > build/layout/$$block.log 2>&1; \
+		test -s build/layout/$$block.gds || { tail -20 build/layout/$$block.log; echo "layout: $$block wrote no GDS"; exit 1; }; \
+		grep -E '^[a-z0-9_]+_(area_um2|perimeter_um|width_um|height_um) = ' build/layout/$$block.log | sed "s/^/$$block: /"; \
+	done
 
-# doc/ondra_amp_layout.png from the GDS, through KLayout's Python module
+# doc/BLOCK_layout.png from each GDS, through KLayout's Python module
 PYTHON_EXE ?= $(PYTHON)
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/ondra_amp.gds doc/ondra_amp_layout.png
+	for block in $(LAYOUTS); do \
+		$(PYTHON_EXE) scripts/layout_png.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 channel: seq layout
 	signoff sim signoff/ondra.toml channel --corner tt
