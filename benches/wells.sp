@@ -1,7 +1,7 @@
 * Well junctions of the drawn amplifier core, which extraction does not carry
 
 * drawn sizes, as layout/ondra_amp.tcl prints them
-.param pw_area=126.66 pw_perim=47.31 dnw_area=179.63 dnw_perim=55.55
+.param pw_area=164.17 pw_perim=56.47 dnw_area=226.58 dnw_perim=64.71
 
 * p-well to deep n-well, as its junction capacitance
 * The kit's pw2dn diode carries a series resistance of a few picoohms at these areas, so

@@ -70,7 +70,7 @@ foreach k {1 2 3 4 5} {
     set x [expr {$k * $pitch}]
     rect m4 [expr {$x - 1.73}] 5.0 [expr {$x + 0.27}] 6.8
 }
-rect m4 [expr {$pitch - 1.73}] 6.2 [expr {5 * $pitch + 0.27}] 6.8
+rect m4 [expr {$pitch - 1.73}] 6.2 75.04 6.8
 # OUT: Cf's bottom-plate strip down across the IN bus, along the bottom and up the right edge
 set xcf [expr {3 * $pitch}]
 set xout 91.7
@@ -83,7 +83,7 @@ rect m4 [expr {$xout - 0.3}] -9.6 [expr {$xout + 0.3}] [expr {$yoh + 0.25}]
 # The n-well ring of the deep n-well reaches 1.03 um inside the dnwell box; the p-well's p+ tap ring
 # runs 1.75 um inside it.
 set yb 9.0
-set dnw [list 47.75 $yb 65.275 [expr {$yb + 10.25}]]
+set dnw [list 47.75 $yb 69.855 [expr {$yb + 10.25}]]
 lassign $dnw dx0 dy0 dx1 dy1
 box values [um $dx0] [um $dy0] [um $dx1] [um $dy1]
 sky130::deep_nwell_draw
@@ -92,19 +92,19 @@ lassign $pw px0 py0 px1 py1
 box values [um $px0] [um $py0] [um $px1] [um $py1]
 sky130::subconn_guard_draw
 
-# M1 (two fingers, gate contacts at the bottom) and its replica beside it, same orientation
-set xm1 60.405; set ym1 [expr {$yb + 5.2}]
+# M1 (four fingers, gate contacts at the bottom) and its replica beside it, same orientation
+set xm1 62.695; set ym1 [expr {$yb + 5.2}]
 set xm1r 53.48; set ym1r [expr {$yb + 7.155}]
-device m1 sky130_fd_pr__nfet_01v8 $xm1 $ym1 {w 5 l 2 nf 2 guard 0 topc 0 botc 1}
+device m1 sky130_fd_pr__nfet_01v8 $xm1 $ym1 {w 5 l 2 nf 4 guard 0 topc 0 botc 1}
 device m1r sky130_fd_pr__nfet_01v8 $xm1r $ym1r {w 0.5 l 6 nf 1 guard 0 topc 1 botc 0}
-# M1's two gates joined; its strips: -2.29 VSS, 0 d1, +2.29 VSS
-rect m1 [expr {$xm1 - 2.125}] [expr {$ym1 - 2.735}] [expr {$xm1 + 2.125}] [expr {$ym1 - 2.505}]
+# M1's four gates joined; its strips: -4.58 VSS, -2.29 d1, 0 VSS, +2.29 d1, +4.58 VSS
+rect m1 [expr {$xm1 - 4.415}] [expr {$ym1 - 2.735}] [expr {$xm1 + 4.415}] [expr {$ym1 - 2.505}]
 # replica: gate to drain (right strip); source on the left strip
 rect m1 [expr {$xm1r + 2.92}] [expr {$ym1r + 0.095}] [expr {$xm1r + 3.26}] [expr {$ym1r + 0.485}]
 
 # ---------------------------------------------------------------- substrate nMOS
-set xm2 67.625; set ym2 [expr {$yb + 5.2}]
-set xaz 70.6; set yaz [expr {$yb + 2.3}]; set waz 0.7
+set xm2 72.205; set ym2 [expr {$yb + 5.2}]
+set xaz 75.18; set yaz [expr {$yb + 2.3}]; set waz 0.7
 device m2 sky130_fd_pr__nfet_01v8 $xm2 $ym2 {w 5 l 0.5 nf 2 guard 0 topc 1 botc 0}
 # AZ switch: left strip on the gate node, right strip on OUT, gate contact at the top
 device az sky130_fd_pr__nfet_g5v0d10v5 $xaz $yaz [list w $waz l 0.5 nf 1 guard 0 topc 1 botc 0]
@@ -147,18 +147,18 @@ rect m1 [expr {$xazs - 0.115}] $ystk [expr {$xazs + 0.115}] [expr {$yaz - $waz /
 stack $xazs $ystk m1 m4
 foreach x [list $xm1 $xazs] { rect m4 [expr {$x - 0.25}] 6.2 [expr {$x + 0.25}] $ystk }
 
-# d1: M1's middle strip to M2's outer strips
+# d1: M1's two drain strips to M2's outer strips
 set yd1 [expr {$yb + 6.0}]
-rect m2 $xm1 [expr {$yd1 - 0.19}] [expr {$xm2 + 0.79}] [expr {$yd1 + 0.19}]
-foreach x [list $xm1 [expr {$xm2 - 0.79}] [expr {$xm2 + 0.79}]] { via via1 $x $yd1 }
+rect m2 [expr {$xm1 - 2.29}] [expr {$yd1 - 0.19}] [expr {$xm2 + 0.79}] [expr {$yd1 + 0.19}]
+foreach x [list [expr {$xm1 - 2.29}] [expr {$xm1 + 2.29}] [expr {$xm2 - 0.79}] [expr {$xm2 + 0.79}]] { via via1 $x $yd1 }
 
-# VSS in the p-well: M1's outer strips and the replica's source, out to the left and down to the
+# VSS in the p-well: M1's source strips and the replica's source, out to the left and down to the
 # guard ring's bar
 set yvss [expr {$yb + 7.0}]
 set xvss 45.0
 set ybar 7.9
-rect m2 [expr {$xvss - 0.19}] [expr {$yvss - 0.19}] [expr {$xm1 + 2.29}] [expr {$yvss + 0.19}]
-foreach x [list [expr {$xm1r - 3.145}] [expr {$xm1 - 2.29}] [expr {$xm1 + 2.29}]] { via via1 $x $yvss }
+rect m2 [expr {$xvss - 0.19}] [expr {$yvss - 0.19}] [expr {$xm1 + 4.58}] [expr {$yvss + 0.19}]
+foreach x [list [expr {$xm1r - 3.145}] [expr {$xm1 - 4.58}] $xm1 [expr {$xm1 + 4.58}]] { via via1 $x $yvss }
 rect m2 [expr {$xvss - 0.19}] $ybar [expr {$xvss + 0.19}] $yvss
 stack $xvss $ybar li m2
 

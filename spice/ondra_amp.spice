@@ -3,14 +3,14 @@
 .subckt ondra_amp IN OUT AZH VBP VCP IBN PW VDDA VSS
 
 * input device in the isolated p-well
-xm1 d1 gate VSS PW sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 um2 for flicker noise, gm1 of 166 uS at tt and 152 uS at slow_cold at 13.8 uA, above the 120 uS that settling needs
+xm1 d1 gate VSS PW sky130_fd_pr__nfet_01v8 W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 40 um2 in moderate inversion: the rest level sits 70 mV lower, which leaves the load room at the top of a read at 1.62 V, and gm1 is 165 uS at ff, 125 C, 1.98 V with high poly
 
 * cascode gate from a replica in the same p-well
-* The replica runs about eight times denser than M1, so VCN sits 0.2 to 0.4 V above the rest level
+* The replica runs about twelve times denser than M1, so VCN sits 0.3 to 0.5 V above the rest level
 * and follows it when PW moves. M2 then keeps its VDS, and M1 gets the rest of the headroom.
 xm6 IBN IBN VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the current that the bias sinks
 xm7 vcn IBN VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ returns it into the replica
-xm1r vcn vcn VSS PW sky130_fd_pr__nfet_01v8 W=0.5 L=6 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ replica of M1, about eight times denser
+xm1r vcn vcn VSS PW sky130_fd_pr__nfet_01v8 W=0.5 L=6 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ replica of M1, about twelve times denser
 xm2 OUT vcn d1 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ wide cascode, low VGS leaves M1 its VDS
 
 * cascoded pMOS load, four units matched to the bias reference
