@@ -25,16 +25,20 @@ ccol col 0 1.5p
 xadc out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 * AZ from the sequencer's rail through a level shifter, as in the channel
-* The shifter's input is the inverted az, so AZ is open while az_n is high.
+* The shifter's input is the inverted az, so AZ is open while az_n is high. After the 80 mV
+* read AZ stays open 2 us past SHS, as the channel's clock stop holds it, for the final value.
 vaz az_src 0 pwl(0 0 2u 0 2.002u {vdd} 4.2u {vdd} 4.202u 0
-+ 8u 0 8.002u {vdd} 10.2u {vdd} 10.202u 0)
++ 8u 0 8.002u {vdd} 12u {vdd} 12.002u 0)
 raz az_src az_n 1k
 xshift az_n az_h azh vdda vddpix 0 ondra_lshift
 cazh azh 0 20f
 
+* AC test current into OUT, for gm1 at the reset operating point
+iprobe 0 out dc 0 ac 0
+
 .control
 save v(out) v(col) v(azh)
-tran 5n 11u
+tran 5n 12u
 
 * SHR at tA + 0.4 us, SHS at tA + 2.0 us
 let first = 1
@@ -62,6 +66,22 @@ foreach start 0 6u
   end
   let first = 0
 end
+
+* settling of the 80 mV read from tA, band 0.1 % of its output step
+meas tran out_final find v(out) at=11.99u
+let band = 1e-3 * abs(out_final - out_shr)
+let settle_error = abs(v(out) - out_final)
+meas tran t_settled when settle_error=$&band cross=last from=8u to=11.99u
+let settle_us = (t_settled - 8e-6) * 1e6
+echo "settle_us = $&settle_us"
+
+* gm1 at the reset point: with AZ closed the amplifier is a diode from OUT to VSS, so
+* the low-frequency admittance at OUT is gm1 (its output conductance adds under 0.1 %)
+op
+alter iprobe ac = 1
+ac lin 1 1k 1k
+let gm1_us = 1e6 * real(1 / v(out))
+echo "gm1_us = $&gm1_us"
 .endc
 
 .end
