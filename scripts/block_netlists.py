@@ -1,76 +1,183 @@
 #!/usr/bin/env python3
-"""Checks that every simulation of a sign-off run that holds ondra_amp used its extraction.
-
-signoff labels each row of signoff/ondra.toml "on the schematic", although ondra_amp is given
-a layout with parasitics there. This reads the cells.spice that signoff wrote for each run
-(RUN_DIR/spec/BENCH/CORNER/cells.spice) and takes the amplifier as extracted when its
-subcircuit holds no instance of the schematic's names (xm1, xcin1, ...) and holds capacitors
-from the extraction. It exits 1 if any run held the schematic, 2 if nothing can be read.
-"""
+"""Names the drawn blocks that each simulation of a sign-off run ran extracted, and the blocks it ran as netlists."""
 import re
 import sys
+import tomllib
 from pathlib import Path
 
-SCHEMATIC_NAMES = re.compile(r"^x(m1|m2|m1r|cin1|cf|az)\s", re.IGNORECASE)
-CAPACITOR = re.compile(r"^c\S*\s", re.IGNORECASE)
+ROOT = Path(__file__).resolve().parents[1]
+
+# extracted instance names (X0, Cw0)
+EXTRACTION_NAME = re.compile(r"[a-z]w?\d+")
 
 
-def amp_subcircuit(text: str) -> list[str] | None:
-    lines, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == "ondra_amp":
-            inside = True
+def configuration(config_path):
+    """The [library] table and every cell's own values, of a configuration and its include."""
+    try:
+        data = tomllib.loads(Path(config_path).read_text())
+        parts = [data]
+        if "include" in data:
+            parts.append(tomllib.loads((ROOT / data["include"]).read_text()))
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{config_path}: {error}") from error
+
+    library, settings = {}, {}
+    for part in parts:
+        if not isinstance(part.get("library", {}), dict) or not isinstance(part.get("cell", []), list):
+            raise ValueError(f"{config_path}: [library] or [[cell]] is not a table")
+        library.update(part.get("library", {}))
+    for name in library.get("cells", []):
+        settings[name] = {}
+    for part in parts:
+        for entry in part.get("cell", []):
+            if not isinstance(entry, dict) or "name" not in entry:
+                raise ValueError(f"{config_path}: a [[cell]] has no name")
+            settings.setdefault(entry["name"], {}).update(entry)
+    return library, settings
+
+
+def setting(name, key, library, own):
+    value = own.get(key, library.get(key, ""))
+    if not isinstance(value, str):
+        raise ValueError(f"{key} of {name} is not a path")
+    return value.replace("{cell}", name)
+
+
+def drawn_blocks(config_path):
+    """Every block with a layout, and the path of its schematic."""
+    library, settings = configuration(config_path)
+    drawn = {}
+    for name, own in settings.items():
+        if not setting(name, "layout", library, own):
             continue
-        if inside and words and words[0].lower() == ".ends":
-            return lines
-        if inside:
-            lines.append(line.strip())
-    if inside:
-        raise ValueError("ondra_amp subcircuit has no .ends")
-    return None
+        schematic = setting(name, "schematic", library, own)
+        if not schematic:
+            raise ValueError(f"{config_path}: drawn block {name} has no schematic")
+        if not (ROOT / schematic).is_file():
+            raise ValueError(f"{config_path}: the schematic of {name}, {schematic}, is missing")
+        drawn[name] = ROOT / schematic
+    return drawn
 
 
-def judge(text: str) -> str | None:
-    """'extracted', 'schematic', or None when the file holds no ondra_amp."""
-    lines = amp_subcircuit(text)
-    if lines is None:
-        return None
-    if any(SCHEMATIC_NAMES.match(line) for line in lines):
-        return "schematic"
-    if not any(CAPACITOR.match(line) for line in lines):
-        raise ValueError("ondra_amp holds neither the schematic's devices nor extracted capacitors")
-    return "extracted"
+def subcircuits(text):
+    """The element names of each subcircuit of a netlist, one list per definition, by lower-case name."""
+    found, name, elements = {}, None, []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name:
+                raise ValueError(f"subcircuit {name} has no .ends before line {number}")
+            if len(words) < 2:
+                raise ValueError(f"line {number}: .subckt without a name")
+            name, elements = words[1].lower(), []
+        elif keyword == ".ends":
+            if name is None:
+                raise ValueError(f"line {number}: .ends outside a subcircuit")
+            found.setdefault(name, []).append(elements)
+            name = None
+        elif name and keyword[0].isalpha():
+            elements.append(keyword)
+    if name:
+        raise ValueError(f"subcircuit {name} has no .ends")
+    return found
 
 
-def main() -> int:
-    if len(sys.argv) != 2:
-        print("usage: amp_extracted.py RUN_DIR", file=sys.stderr)
+def schematic_names(path, block):
+    try:
+        held = subcircuits(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: {error}") from error
+    if len(held.get(block.lower(), [])) != 1:
+        raise ValueError(f"{path} does not define {block} exactly once")
+    names = set(held[block.lower()][0])
+    if not names:
+        raise ValueError(f"{path}: {block} holds no device")
+
+    # Schematic names like x1 would also match the extraction's, so the verdict would mean nothing.
+    alike = sorted(name for name in names if EXTRACTION_NAME.fullmatch(name))
+    if alike:
+        raise ValueError(f"{path}: {block} names {', '.join(alike)} as Magic would")
+    return names
+
+
+def verdicts(cells_text, drawn):
+    """'extracted' or 'schematic' for each drawn block that a cells.spice holds."""
+    held = subcircuits(cells_text)
+    found = {}
+    for block, schematic in drawn.items():
+        copies = held.get(block.lower())
+        if copies is None:
+            continue
+        if len(copies) > 1:
+            raise ValueError(f"{block} is defined {len(copies)} times")
+        elements = set(copies[0])
+        if elements & schematic_names(schematic, block):
+            found[block] = "schematic"
+        elif elements:
+            found[block] = "extracted"
+        else:
+            raise ValueError(f"{block} holds no device")
+    return found
+
+
+def netlist_blocks(cells_text, config):
+    """The listed cells without a layout that a cells.spice holds."""
+    library, settings = configuration(config)
+    held = subcircuits(cells_text)
+    return [name for name in library.get("cells", [])
+            if name.lower() in held and not setting(name, "layout", library, settings[name])]
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: block_netlists.py CONFIG RUN_DIR", file=sys.stderr)
         return 2
-    files = sorted(Path(sys.argv[1]).glob("spec/*/*/cells.spice"))
-    if not files:
-        print(f"amp_extracted: no cells.spice under {sys.argv[1]}/spec", file=sys.stderr)
+    config, run = Path(argv[0]), Path(argv[1])
+    files = sorted((run / "spec").glob("*/*/cells.spice"))
+    benches, schematic_runs = {}, []
+    try:
+        drawn = drawn_blocks(config)
+        order = list(configuration(config)[1])
+        if not files:
+            raise ValueError(f"no cells.spice under {run / 'spec'}")
+        for path in files:
+            try:
+                text = path.read_text()
+                judged = verdicts(text, drawn)
+                netlists = netlist_blocks(text, config)
+            except (OSError, ValueError) as error:
+                raise ValueError(f"{path}: {error}") from error
+            bench = benches.setdefault(path.parent.parent.name, {"runs": 0, "extracted": set(),
+                                                                 "netlists": set(), "schematic": set()})
+            bench["runs"] += 1
+            bench["netlists"] |= set(netlists)
+            for verdict in ("extracted", "schematic"):
+                bench[verdict] |= {block for block, found in judged.items() if found == verdict}
+            on_schematic = [block for block, found in judged.items() if found == "schematic"]
+            if on_schematic:
+                schematic_runs.append(f"{path.parent.relative_to(run / 'spec')}: {', '.join(on_schematic)}")
+    except ValueError as error:
+        print(f"block_netlists: {error}", file=sys.stderr)
         return 2
-    counts = {"extracted": [], "schematic": []}
-    for path in files:
-        try:
-            verdict = judge(path.read_text())
-        except (OSError, ValueError) as error:
-            print(f"amp_extracted: {path}: {error}", file=sys.stderr)
-            return 2
-        if verdict:
-            counts[verdict].append(path.parent.relative_to(Path(sys.argv[1]) / "spec"))
-    if not counts["extracted"] and not counts["schematic"]:
-        print("amp_extracted: no run held ondra_amp", file=sys.stderr)
-        return 2
-    benches = sorted({str(run.parent) for run in counts["extracted"]})
-    print(f"amp_extracted: {len(counts['extracted'])} runs of {', '.join(benches)} used the extracted ondra_amp")
-    if counts["schematic"]:
-        print(f"amp_extracted: {len(counts['schematic'])} runs used its schematic: "
-              + ", ".join(str(run) for run in counts["schematic"]))
+
+    rows = [["Bench", "Runs", "Extracted", "Netlists", "Schematic"]]
+    for name, bench in sorted(benches.items()):
+        rows.append([name, str(bench["runs"])]
+                    + [", ".join(sorted(bench[kind], key=order.index)) or "-"
+                       for kind in ("extracted", "netlists", "schematic")])
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    for row in rows:
+        print("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
+
+    if schematic_runs:
+        print("\nRuns that held a drawn block's schematic:")
+        print("\n".join(schematic_runs))
         return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

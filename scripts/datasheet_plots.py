@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
-import amp_extracted  # noqa: E402
+import block_netlists  # noqa: E402
 import model_bench  # noqa: E402
 import noise_cds  # noqa: E402
 
@@ -121,15 +121,21 @@ def one_thread():
     return dict(os.environ, OMP_NUM_THREADS="1")
 
 
-def prepare(source, folder):
+def prepare(source, folder, config=ROOT / CONFIG):
     """Write a run folder for a deck of benches/plots with the sign-off run's header and cells."""
+    header = corner_header((source / "run.sp").read_text())
+    cells = (source / "cells.spice").read_text()
+    judged = block_netlists.verdicts(cells, block_netlists.drawn_blocks(config))
+    on_schematic = [block for block, verdict in judged.items() if verdict != "extracted"]
+    if on_schematic:
+        raise RuntimeError(f"{source / 'cells.spice'} holds the schematic of {', '.join(on_schematic)}, "
+                           "where the plots need every drawn block extracted")
+    if "ondra_amp" not in judged:
+        raise RuntimeError(f"{source / 'cells.spice'} holds no extracted ondra_amp")
+
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.txt"):
         stale.unlink()
-    header = corner_header((source / "run.sp").read_text())
-    cells = (source / "cells.spice").read_text()
-    if amp_extracted.judge(cells) != "extracted":
-        raise RuntimeError(f"{source / 'cells.spice'} does not hold the extracted ondra_amp")
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(cells)
     (folder / ".spiceinit").write_text(

@@ -8,13 +8,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from amp_extracted import judge  # noqa: E402
+from block_netlists import drawn_blocks, netlist_blocks, verdicts  # noqa: E402
 
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 SOURCES = {
-    "model": "model, on the extracted amplifier",
-    "extracted": "extracted amplifier, other blocks schematic",
-    "schematic": "schematic",
+    "model": "model, on the extracted blocks",
     "logic_sim": "RTL in Icarus",
     "logic_flow": "routed layout of the sequencer",
 }
@@ -63,29 +61,49 @@ def read_table(path):
     return entries
 
 
-def bench_source(bench, run):
+def listing(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def run_source(text, config, drawn):
+    """Where one simulation's figures come from, read from its cells.spice."""
+    judged = verdicts(text, drawn)
+    netlists = netlist_blocks(text, config)
+    if "schematic" in judged.values():
+        return "schematic"
+    if not judged and not netlists:
+        raise ValueError(f"holds no block of {config}")
+    if not netlists:
+        return "extracted layouts"
+    if not judged:
+        return f"{listing(netlists)} as netlists"
+    return f"extracted layouts, with {listing(netlists)} as netlists"
+
+
+def bench_source(bench, run, config, drawn):
     """Where a bench's figures come from, read from the netlists of its runs."""
-    if bench in ("model", "logic_sim", "logic_flow"):
+    if bench in SOURCES:
         return SOURCES[bench]
     files = sorted((run / "spec" / bench).glob("*/cells.spice"))
     if not files:
         raise Unreadable(f"no run of bench {bench} under {run}/spec")
-    verdicts = set()
+    sources = {}
     for path in files:
         try:
-            verdicts.add(judge(path.read_text()))
+            sources.setdefault(run_source(path.read_text(), config, drawn), []).append(path.parent.name)
         except (OSError, ValueError) as error:
             raise Unreadable(f"{path}: {error}") from error
-    if "schematic" in verdicts and "extracted" in verdicts:
-        raise Unreadable(f"bench {bench} ran the amplifier both extracted and as a schematic")
-    return SOURCES["extracted"] if "extracted" in verdicts else SOURCES["schematic"]
+    if len(sources) > 1:
+        raise Unreadable(f"the runs of bench {bench} disagree: "
+                         + "; ".join(f"{', '.join(runs)} on {source}" for source, runs in sources.items()))
+    return next(iter(sources))
 
 
-def source(row, run):
+def source(row, run, config, drawn):
     bench, _, figure = row["figure"].partition(".")
     if not figure:
         raise Unreadable(f"row {row.get('name')}: figure {row['figure']} names no bench")
-    return bench_source(bench, run)
+    return bench_source(bench, run, config, drawn)
 
 
 def status(words):
@@ -97,13 +115,17 @@ def status(words):
 
 def build(config, table, run):
     rows = load_rows(config)
+    try:
+        drawn = drawn_blocks(config)
+    except ValueError as error:
+        raise Unreadable(str(error)) from error
     built = []
     for entry in read_table(table):
         if entry["Row"] not in rows:
             raise Unreadable(f"{table}: no row of {config} reads {entry['Row']!r}")
         row = rows[entry["Row"]]
         built.append([row["name"], entry["Row"], entry["Limit"], entry["Worst"], entry["Unit"],
-                      entry["Where"], status(entry["Status"]), source(row, run)])
+                      entry["Where"], status(entry["Status"]), source(row, run, config, drawn)])
     return built
 
 

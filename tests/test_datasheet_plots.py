@@ -250,16 +250,50 @@ def test_corner_header_without_a_needed_line_fails(old, new):
         plots.corner_header(RUN_DECK.replace(old, new))
 
 
-def test_schematic_amplifier_is_refused(tmp_path):
+def signoff_folder(tmp_path, cells):
     source = tmp_path / "signoff"
-    source.mkdir()
+    source.mkdir(exist_ok=True)
     (source / "run.sp").write_text(RUN_DECK)
+    (source / "cells.spice").write_text(cells)
+    return source
+
+
+def test_extracted_cells_are_prepared(tmp_path):
+    source = signoff_folder(tmp_path, AMP)
+    plots.prepare(source, tmp_path / "run", CASES / "config.toml")
+    assert (tmp_path / "run" / "header.spice").read_text() == plots.corner_header(RUN_DECK)
+    assert (tmp_path / "run" / "cells.spice").read_text() == AMP
+    assert "num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
+
+
+def test_schematic_amplifier_is_refused(tmp_path):
     schematic = ".subckt ondra_amp IN OUT AZH VBP VCP IBN PW VDDA VSS\n" \
                 "xm1 d1 gate VSS PW sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2\n.ends ondra_amp\n"
-    (source / "cells.spice").write_text(schematic)
-    with pytest.raises(RuntimeError, match="extracted"):
+    source = signoff_folder(tmp_path, schematic)
+    with pytest.raises(RuntimeError, match="schematic of ondra_amp"):
+        plots.prepare(source, tmp_path / "run", CASES / "config.toml")
+    assert not (tmp_path / "run").exists()
+
+
+def test_schematic_of_another_drawn_block_is_refused(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text((CASES / "config.toml").read_text()
+                      + '\n[[cell]]\nname = "ondra_bias"\nlayout = "build/layout/ondra_bias.gds"\n')
+    source = signoff_folder(tmp_path, AMP)
+    with pytest.raises(RuntimeError, match="schematic of ondra_bias"):
+        plots.prepare(source, tmp_path / "run", config)
+
+
+def test_cells_without_the_amplifier_or_garbled_are_refused(tmp_path):
+    bias = AMP[AMP.index("* ondra_bias"):]
+    with pytest.raises(RuntimeError, match="no extracted ondra_amp"):
+        plots.prepare(signoff_folder(tmp_path, bias), tmp_path / "run", CASES / "config.toml")
+    with pytest.raises(ValueError, match="no .ends"):
+        plots.prepare(signoff_folder(tmp_path, AMP.replace(".ends ondra_amp", "")), tmp_path / "run",
+                      CASES / "config.toml")
+
+
+def test_the_channel_configuration_is_the_default(tmp_path):
+    source = signoff_folder(tmp_path, AMP.replace("X15 VSS", "xm1 VSS"))
+    with pytest.raises(RuntimeError, match="schematic of .*ondra_amp"):
         plots.prepare(source, tmp_path / "run")
-    (source / "cells.spice").write_text(AMP)
-    plots.prepare(source, tmp_path / "run")
-    assert (tmp_path / "run" / "header.spice").read_text() == plots.corner_header(RUN_DECK)
-    assert "num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
