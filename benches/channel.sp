@@ -52,7 +52,7 @@ rstart start_src start 1k
 iph pd 0 pwl(0 0
 + 4.6u 0 4.61u 1.2n 4.8u 1.2n 4.81u 0
 + 10.6u 0 10.61u 4.7n 10.8u 4.7n 10.81u 0
-+ 16.6u 0 16.61u 10.5n 16.8u 10.5n 16.81u 0
++ 16.6u 0 16.61u 11.5n 16.8u 11.5n 16.81u 0
 + 30.6u 0 30.61u 4.7n 30.8u 4.7n 30.81u 0)
 
 * over-range read in the fourth row
