@@ -20,7 +20,7 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/kl
 # the MIM cap layer, and the text layers of local interconnect and metal1 to metal4
 SHOWN = {(64, 18), (64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
          (71, 20), (89, 44), (67, 5), (68, 5), (69, 5), (70, 5), (71, 5)}
-# 18 pixels a micrometre, between 600 and 1800 pixels wide
+# 18 pixels a micrometre, between 600 and 1400 pixels wide
 PIXELS_PER_UM = 18
 
 view = lay.LayoutView()
@@ -38,7 +38,7 @@ view.set_config("grid-visible", "false")
 view.max_hier()
 cell = view.cellview(0)
 box = cell.layout().top_cell().dbbox().enlarged(2.0, 2.0)
-width = min(1800, max(600, round(PIXELS_PER_UM * box.width())))
+width = min(1400, max(600, round(PIXELS_PER_UM * box.width())))
 height = round(width * box.height() / box.width())
 view.save_image_with_options(PNG, width, height, 1, 1, 0, box, False)
 print(f"wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")
