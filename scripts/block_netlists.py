@@ -11,13 +11,21 @@ ROOT = Path(__file__).resolve().parents[1]
 EXTRACTION_NAME = re.compile(r"[a-z]w?\d+")
 
 
+def included(data, config_path):
+    """The files that a configuration includes, one path or a list of them."""
+    names = data.get("include", [])
+    if isinstance(names, str):
+        names = [names]
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise ValueError(f"{config_path}: include is neither a path nor a list of paths")
+    return [ROOT / name for name in names]
+
+
 def configuration(config_path):
-    """The [library] table and every cell's own values, of a configuration and its include."""
+    """The [library] table and every cell's own values, of a configuration and its includes."""
     try:
         data = tomllib.loads(Path(config_path).read_text())
-        parts = [data]
-        if "include" in data:
-            parts.append(tomllib.loads((ROOT / data["include"]).read_text()))
+        parts = [data] + [tomllib.loads(path.read_text()) for path in included(data, config_path)]
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ValueError(f"{config_path}: {error}") from error
 

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from block_netlists import drawn_blocks, netlist_blocks, verdicts  # noqa: E402
+from block_netlists import drawn_blocks, included, netlist_blocks, verdicts  # noqa: E402
 
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 SOURCES = {
@@ -27,10 +27,9 @@ def load_rows(config):
     try:
         data = tomllib.loads(config.read_text())
         rows = list(data.get("spec", []))
-        if "include" in data:
-            included = tomllib.loads((ROOT / data["include"]).read_text())
-            rows += included.get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        for path in included(data, config):
+            rows += tomllib.loads(path.read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError, ValueError) as error:
         raise Unreadable(f"{config}: {error}") from error
     by_words = {}
     for row in rows:

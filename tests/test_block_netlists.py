@@ -48,6 +48,25 @@ def test_a_garbled_configuration_or_a_missing_schematic_fails(tmp_path, old, new
         block_netlists.drawn_blocks(config)
 
 
+def test_blocks_from_a_list_of_includes(tmp_path):
+    # the cells in one included file, a row in another, as signoff/ondra.toml has them
+    cells = tmp_path / "cells.inc"
+    cells.write_text(CONFIG.read_text().split("[[spec]]")[0])
+    rows = tmp_path / "rows.toml"
+    rows.write_text('[[spec]]\nname = "dc_gain"\nfigure = "loop.dc_gain_db"\nmin = 60\nabout = "gain"\n')
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = ["{rows}", "{cells}"]\n[library]\nbench = "loop"\n')
+    assert block_netlists.drawn_blocks(config) == block_netlists.drawn_blocks(CONFIG)
+
+
+@pytest.mark.parametrize("include", ["3", '[3]', '["nokit.inc"]'])
+def test_a_bad_include_fails(tmp_path, include):
+    config = tmp_path / "config.toml"
+    config.write_text(f"include = {include}\n")
+    with pytest.raises(ValueError):
+        block_netlists.drawn_blocks(config)
+
+
 def test_a_missing_configuration_fails(tmp_path):
     with pytest.raises(ValueError):
         block_netlists.drawn_blocks(tmp_path / "nokit.toml")

@@ -138,8 +138,42 @@ schematic = "build/seq/ondra_seq.sp"
 '''
     result = run(write_inputs(tmp_path, config=config))
     assert result.returncode == 0, result.stderr
-    assert 'from their schematics: ondra_amp (parasitics "c").' in result.stdout
+    assert 'bench that runs them: ondra_amp (parasitics "c").' in result.stdout
     assert "ondra_seq" not in result.stdout
+
+
+def test_cells_from_an_included_file(tmp_path):
+    # the cells in their own file, as crossings/ondra_crossings.toml includes them
+    cells = tmp_path / "cells.inc"
+    cells.write_text('''[library]
+cells = ["ondra_amp", "ondra_bias", "ondra_seq"]
+schematic = "spice/{cell}.spice"
+
+[[cell]]
+name = "ondra_amp"
+layout = "build/layout/ondra_amp.gds"
+parasitics = "c"
+
+[[cell]]
+name = "ondra_bias"
+layout = "build/layout/ondra_bias.gds"
+parasitics = "c"
+
+[[cell]]
+name = "sky130_fd_sc_hd__inv_1"
+schematic = ""
+parasitics = "c"
+''')
+    result = run(write_inputs(tmp_path, config=f'include = "{cells}"\n' + CONFIG))
+    assert result.returncode == 0, result.stderr
+    assert ('bench that runs them: ondra_amp (parasitics "c"), ondra_bias (parasitics "c"), '
+            'sky130_fd_sc_hd__inv_1 (the kit\'s layout, parasitics "c").') in result.stdout
+    assert "It runs ondra_seq as a netlist." in result.stdout
+
+
+def test_a_missing_include_fails(tmp_path):
+    result = run(write_inputs(tmp_path, config='include = "nokit.inc"\n' + CONFIG))
+    assert result.returncode != 0
 
 
 def test_missing_values_fail(tmp_path):
