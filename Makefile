@@ -89,8 +89,9 @@ model-records: seq layout
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/, as CI runs them
 signoff: seq layout
-	for config in signoff/ondra.toml signoff/ondra_amp.toml; do signoff run $$config || exit 1; done
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

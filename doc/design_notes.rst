@@ -280,10 +280,48 @@ Top of the read at ss, 125 C, 1.62 V with low resistors
    change too. Raising the load's current for settling at ff, 125 C with high
    resistors and keeping headroom at ss, 125 C with low resistors pull the
    same current in opposite directions, which the constant-gm core cannot
-   satisfy at 1.62 V. The fix needs an amplifier current that does not rise
-   with low-resistance poly when hot, or a load and cascode of about twice the
-   width in the drawn core. Both rows stay in signoff/pending for that
-   crossing.
+   satisfy at 1.62 V. We then tried the two levers of the plan's headroom
+   section and found a third. Each was judged first on settling at ff,
+   125 C, 1.98 V with high resistors and VDDPIX 3.6 V, where the channel
+   bench read 1.925 us with the circuit unchanged (schematic amplifier).
+
+   #. Load and cascode twice as wide (M3 units W=16, M4 W=64 nf=8), with
+      every pMOS on the bias's VBP and core lines twice as wide so that the
+      currents stay. On the loop deck at ss, 125 C with low resistors the
+      top of the read gave 50.1 dB with the VCP diode as it was, 57.8 dB with
+      the diode at W=1.5, 61.2 dB at W=2 and 61.1 dB at W=2.5 (dc_gain then
+      fell to 70.4 dB). At W=2 the channel's worst gain at ss, 125 C, 1.62 V
+      with VDDPIX 3.6 V rose to 3.9657, but settling at ff, 125 C, 1.98 V
+      with high resistors rose to 2.024 us (channel bench, schematic
+      amplifier). The doubled core runs VBP at a smaller overdrive, and the
+      column reference's narrow pMOS units (W=2.72) stopped tracking the
+      W=12.8 core units: the column load fell from 3.99 to 3.09 uA at that
+      crossing (column bench). The slower pixel follower then set the
+      channel's tail, and at tA + 1.8 us the column was still 0.12 mV from
+      its final level against 0.06 mV (waveforms of both channel runs).
+      Rejected.
+   #. Load and cascode 2.5 times as wide, VCP diode at W=2.5: 64.0 dB, and
+      settling 2.049 us at the same crossing. Rejected for the same reason.
+   #. M1 of 40 um2 (W=20 L=2 nf=4) instead of 20 um2, with the bias and the
+      load unchanged. M1 runs in moderate inversion, so at the same current
+      its gate-source voltage falls, and with it the output's rest level:
+      0.821 V instead of 0.892 V at ss, 125 C, 1.62 V with low resistors.
+      The load and cascode keep 55 and 79 mV above their VDSAT at the top of
+      the read, and the row reads 63.3 dB there (loop deck, schematic
+      amplifier). gm1 rises at the same current, to 165 uS from 133 uS at
+      ff, 125 C, 1.98 V with high resistors, which more than pays for the
+      gate capacitance that M1 adds. On that crossing the channel settled in
+      1.839 us, and the 80 mV read's gain at ss, 125 C with VDDPIX 3.6 V
+      was 3.9755 (channel bench, schematic amplifier). The rest level falls
+      to 0.737 V at ff, 125 C, 1.98 V, where M1 and M2 keep 0.39 and 0.34 V.
+      A 32 um2 M1 gave only 58.5 dB. This is the circuit now.
+
+   With the 40 um2 M1 drawn, signoff/ondra_edges.toml reads top_gain
+   63.2 dB, dc_gain 73.6 dB and settling 1.56 us at the binding crossings
+   (read and loop benches, extracted amplifier). pwell_rejection rose to
+   2.41 dB at fast_hot, the read noise stayed at 177 uV and the lowest phase
+   margin is 77.6 degrees at the CI corners (signoff sim of those benches,
+   extracted amplifier).
 
 Output drift after the supply ramp at ss, 125 C, 1.62 V with low resistors
    ramp_stability read 5.50 mV against 1 mV at ss, 125 C, 1.62 V with low
@@ -325,6 +363,50 @@ Kit p-well diode moved PW in every run
    substrate junction stays the kit's ps2dn diode, which sits between two
    supplies.
 
+Drawn blocks
+------------
+
+Bias row with a floor taken from the old input device
+   The bias's own row first held the amplifier's current between 10 and
+   25 uA, the floor being the current that the plan gave for 120 uS of gm1.
+   The drawn bias gave 8.63 uA at slow_cold, on the extraction and on the
+   schematic alike (bias_load bench), so the row missed although nothing was
+   wrong with the bias. The floor had been carried over from the 20 um2 M1
+   without a run. A probe of the 40 um2 M1 with its p-well at -0.8 V needs
+   7.7 uA for 120 uS at fast_hot, 5.9 uA at tt and 4.9 uA at slow_cold (DC
+   sweep at each corner), so the floor is now 8 uA, the worst of the three.
+
+Common centroid of unequal units
+   The plan split the core's 4x side into pairs of W=2 units, so that the
+   1:4 pair could share one unit size. At L=4 the kit's width bins give one
+   W=4 device 6 to 12 % more current than two W=2 devices at tt, and with
+   the split the amplifier's current fell from 12.45 to 11.23 uA at tt and
+   from 8.63 to 7.49 uA at slow_cold (bias_load bench, schematic), which
+   would have cost gm1 at the settling crossing. The pair keeps its own
+   units, W=2 on the 1x side and W=4 on the 4x side, placed symmetrically
+   about the centre (D B A B B A B D).
+
+Extracted bias starts later
+   On its extraction the bias's core starts about 0.6 us later at tt, and the
+   fast start lets go at 10.35 us instead of 9.41 us on a 10 us ramp
+   (bias_load deck, extracted against schematic). About a third of the delay
+   is the start-up node's 9.7 fF of wiring, and most of the rest is nb's
+   coupling to VDDA and vbp_core. The timers also charge about 4.6 % more
+   capacitance (next note). The startup row went from 0.913 to 1.389 us at
+   slow_cold and ramp_stability reads 0.248 mV at tt (sign-off run, every
+   analog block extracted), both well inside their limits.
+
+MIM units carry extra wiring capacitance in the extraction
+   Magic's extraction appears to count the metal4 over a MIM unit's top
+   plate as coupled to the metal3 bottom plate, although the top plate, on
+   the metal4's own net, lies between them. A bare 22 x 22 um cap_mim_m3_1 from
+   the kit's generator, extracted alone, carries 43.1 fF from top to bottom
+   plate besides the device, about 0.09 fF/um2 or 4.6 % of the unit. It
+   loads the bias's timers by that much and the level shifter's OUT_N by
+   about 4 %. The amplifier's Cin and Cf units are all the same size, so
+   their ratio does not move. The rows are judged with it, and it is listed
+   in signoff/pending.
+
 Channel
 -------
 
@@ -335,6 +417,14 @@ Largest read under 80 mV at slow_cold
    10.5 nA, which gives 83.8 mV at slow_cold, 95.8 mV at tt and 108.3 mV at
    fast_hot (signoff sim, extracted amplifier), and the bench stops with an
    error when its largest normal read is under 80 mV.
+
+Largest read under 80 mV again with the pixel drawn
+   With the pixel taken from its extraction, the photodiode node carries the
+   drawn reset drain, follower gate and wiring, and the third read fell to
+   77.75 mV at slow_cold (88.0 mV at tt, 98.5 mV at fast_hot), so the bench
+   stopped with its error. The photocurrent went from 10.5 to 11.5 nA, and
+   the read is now 85.1 mV at slow_cold (channel bench, every analog block
+   extracted).
 
 Gate floor 0.34 V lower with VDDPIX at 3.6 V
    The over-range read's lowest gate voltage fell to -0.044 V at ss, -40 C,

@@ -15,7 +15,10 @@ loop and p-well decks. Findings M1 to M8 come from a review of the model as
 built, by a reader who had only the specification, the plan's Model and Faults
 sections and the model's own files. It ran the model bench at tt, slow_cold and
 fast_hot and worked its cases with copies of the model that each carried one
-planted slip.
+planted slip. Findings D1 to D5 come from a review of the plan for the
+headroom change, the drawn channel and the column array, in which nothing was
+simulated. D1 and D4 belong to the column array and stay open until it is
+built.
 
 .. list-table::
    :header-rows: 1
@@ -232,12 +235,15 @@ planted slip.
        in triode at the top of the read; and the bias core settles slowly
        after the supply ramp.
      - serious
-     - Open. Five recorded attempts on VCP and the cascode reached 54.1 dB
-       (design notes). The fix needs an amplifier current that does not rise
-       with low-resistance poly when hot, or a wider drawn load; the ramp
-       drift has not been attempted.
-     - rows ``top_gain``, ``cds_gain`` and ``ramp_stability`` of the
-       crossings configuration, listed in signoff/pending
+     - Five attempts on VCP and the cascode reached 54.1 dB, and a load and
+       cascode twice as wide reached 61.2 dB but slowed settling at ff,
+       125 C, 1.98 V with high resistors to 2.024 us (design notes). M1 is
+       now 40 um2, which lowers the rest level by 70 mV at that crossing and
+       raises gm1 at the same current. The ramp drift was cured earlier by
+       the fast start's series switch.
+     - rows ``top_gain``, ``large_read_gain`` and ``settling`` of
+       signoff/ondra_edges.toml in CI, and ``top_gain``, ``cds_gain`` and
+       ``ramp_stability`` of the crossings configuration
    * - L1
      - signoff renumbers the devices of an extracted netlist, so the loop
        deck's ``@m`` probes of gm1 stop every run on the drawn amplifier.
@@ -337,3 +343,46 @@ planted slip.
      - The row's text and doc/model.rst say what is used. The narrow Cin unit
        is caught, because the block run measures it.
      - row ``model_cds_gain`` and its fault
+   * - D1
+     - IBN is a current. Strapped across eight column slices, the amplifiers'
+       diodes share the bias's 1.4 uA, each replica gets 0.18 uA, VCN falls
+       by about 0.25 V and M1 loses its VDS in every column.
+     - serious
+     - Open until the array is built. No current line may cross the array,
+       so the replica is fed inside each slice or VCN is made once and
+       strapped.
+     - the array's gain and settling rows, not built yet (signoff/pending)
+   * - D2
+     - A headroom fix that lowers gm1 to the old 120 uS floor misses settling
+       at ff, 125 C, 1.98 V with high resistors, which read 2.067 us at
+       119 uS.
+     - serious
+     - The fix (a 40 um2 M1) raises gm1 there from 133 to 165 uS at the same
+       current, and was judged on settling at that crossing first.
+     - row ``settling`` of signoff/ondra_edges.toml, whose corners are the
+       two binding crossings
+   * - D3
+     - A configuration at the binding crossings that reran the whole-channel
+       transient would add about 30 CPU-minutes to CI.
+     - serious
+     - The read bench prints settle_us (AZ held open 2 us after its 80 mV
+       read) and gm1 at OUT, and ondra_edges runs the read and loop benches
+       only.
+     - the time of each configuration that .ci/run prints
+   * - D4
+     - In standby with the bias core stopped and its start-up armed, VBP sits
+       low, OUT and the gate go to VDDA and M1 sees 2.78 V gate to body at
+       fast_hot.
+     - serious
+     - Open until the array is built: a sleep device in each slice holds
+       OUT, and so the gate, at VSS.
+     - the array's gate-stress row, not built yet (signoff/pending)
+   * - D5
+     - The az inverter in the channel and the lshift bench's buffers are kit
+       cells with no layout of the project's, so their rows stay labelled
+       "on the schematic" with every analog block drawn.
+     - minor
+     - Those kit cells take the kit's layout, extracted (parasitics "c"), in
+       signoff/ondra.toml. Only the benches that hold the synthesised
+       sequencer (channel, ramp) still run a netlist of kit cells.
+     - the sign-off table's labels and its Source column
