@@ -1,4 +1,4 @@
-"""Generates the datasheet plots in doc/plots/ from ngspice runs of the channel with its extracted amplifier."""
+"""Generates the datasheet plots in doc/plots/ from ngspice runs of the channel with its extracted blocks."""
 
 import argparse
 import io
@@ -394,7 +394,7 @@ def plot_transfer(path, rows, corner, source):
     note = f"the specification allows {GAIN_LIMIT_PCT:g} % either way; labels give the gain (V/V)"
     bottom.text(0.99, 0.06, note, transform=bottom.transAxes, ha="right", fontsize=7, color="0.3")
     save(figure_, path, f"CDS transfer, {corner}",
-         "Extracted amplifier, schematic bias and level shifter. Column driven from a source through "
+         "Amplifier, bias and level shifter from their extracted layouts. Column driven from a source through "
          "20 kΩ with 1.5 pF, SHR at tA + 0.4 µs, SHS at tA + 2.0 µs, 2 pF load.", source)
 
 
@@ -426,7 +426,7 @@ def plot_settling(path, settle, wave, corner, source):
     bottom.set_xlabel("time from AZ opening, tA (µs)")
     bottom.legend(loc="upper right")
     save(figure_, path, f"Output settling of the 80 mV read, {corner}",
-         "Extracted amplifier, schematic bias and level shifter, 2 pF load. The specification asks for "
+         "Amplifier, bias and level shifter from their extracted layouts, 2 pF load. The specification asks for "
          "0.1 % within 2 µs of tA.", source)
 
 
@@ -444,7 +444,7 @@ def plot_loop(path, result, corner, source):
     bottom.text(bottom.get_xlim()[0] * 1.5, -118, "60 deg of margin", fontsize=7, color="0.4", va="bottom")
     label_frequency_axes(top, bottom, "loop gain (dB)", "loop gain phase (deg)")
     save(figure_, path, f"Loop gain in the reset and amplify configuration, {corner}",
-         "Extracted amplifier, schematic bias. Return ratio from the closed loop's two-port impedances "
+         "Amplifier and bias from their extracted layouts. Return ratio from the closed loop's two-port impedances "
          "at the gate and OUT, PW at -0.8 V.", source)
 
 
@@ -478,7 +478,7 @@ def plot_pwell(path, result, corner, source):
     bottom.axvline(PWELL_FREQUENCY, color="0.6", lw=1, ls=":")
     label_frequency_axes(top, bottom, "OUT / VNEG (dB)", "reduction by\nthe bias (dB)")
     save(figure_, path, f"P-well to output transfer in the amplify configuration, {corner}",
-         "Extracted amplifier, schematic bias. PW is fed from VNEG through 1 kΩ. The specification asks for "
+         "Amplifier and bias from their extracted layouts. PW is fed from VNEG through 1 kΩ. The specification asks for "
          "2 dB less at 1 kHz with PW at -0.8 V than at 0 V.", source)
 
 
@@ -501,7 +501,7 @@ def plot_noise(path, results, source):
     axis.legend(loc="lower right")
     save(figure_, path, "Read noise by device group, an estimate from .noise",
          "Per-device .noise spectra weighted by the CDS transfer 4 sin²(πfT), T = 1.6 µs from SHR to SHS, "
-         "amplify configuration. Extracted amplifier, schematic bias, pixel, column load and level shifters. "
+         "amplify configuration. Every analog block from its extracted layout. "
          "Photodiode reset noise is excluded.", source)
 
 

@@ -146,16 +146,21 @@ def restructured(built, origin="a sign-off run"):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("config", type=Path)
-    parser.add_argument("run", type=Path, help="the run's folder, holding spec/table.md")
+    parser.add_argument("pairs", type=Path, nargs="+", metavar="CONFIG RUN",
+                        help="a configuration and its run's folder (holding spec/table.md), one pair or more")
     parser.add_argument("--format", choices=["md", "rst"], default="rst")
-    parser.add_argument("--origin", help="the run, as the generated file names it")
+    parser.add_argument("--origin", help="the runs, as the generated file names them")
     arguments = parser.parse_args(argv)
+    if len(arguments.pairs) % 2:
+        sys.exit("datasheet_table: give each configuration with its run's folder")
+    pairs = list(zip(arguments.pairs[::2], arguments.pairs[1::2]))
+    built = []
     try:
-        built = build(arguments.config, arguments.run / "spec" / "table.md", arguments.run)
+        for config, run in pairs:
+            built += build(config, run / "spec" / "table.md", run)
     except Unreadable as error:
         sys.exit(f"datasheet_table: {error}")
-    origin = arguments.origin or f"the spec/table.md of {arguments.run}"
+    origin = arguments.origin or "the spec/table.md of " + ", ".join(str(run) for _, run in pairs)
     print(markdown(built) if arguments.format == "md" else restructured(built, origin), end="")
 
 

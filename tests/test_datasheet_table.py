@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -109,3 +110,25 @@ def test_markdown_and_restructured_text_carry_every_row():
     rows = built()
     assert datasheet_table.markdown(rows).count("\n") == len(rows) + 2
     assert datasheet_table.restructured(rows).count("   * - ") == len(rows) + 1
+
+
+def run_script(*arguments):
+    script = root / "scripts" / "datasheet_table.py"
+    return subprocess.run([sys.executable, str(script), *map(str, arguments)], capture_output=True, text=True)
+
+
+def test_two_runs_make_one_table():
+    config, run = CASES / "config.toml", CASES / "run"
+    one = run_script(config, run, "--format", "md")
+    two = run_script(config, run, config, run, "--format", "md")
+    assert one.returncode == 0 and two.returncode == 0, one.stderr + two.stderr
+    rows = [line for line in one.stdout.splitlines() if line.startswith("| ") and "---" not in line][1:]
+    assert len(rows) == len(built())
+    assert two.stdout.count("\n") == one.stdout.count("\n") + len(rows)
+
+
+def test_a_configuration_without_its_run_fails():
+    result = run_script(CASES / "config.toml")
+    assert result.returncode != 0
+    result = run_script(CASES / "config.toml", CASES / "run", CASES / "config.toml")
+    assert result.returncode != 0
