@@ -94,7 +94,7 @@ Pins
    * - OUT
      - output
      - 1.8 V
-     - Amplifier output, to the column ADC. It rests near 0.85 V at tt and rises by four
+     - Amplifier output, to the column ADC. It rests near 0.81 V at tt and rises by four
        times the pixel's swing.
    * - COL
      - analog
@@ -183,27 +183,79 @@ settling at SHR (see the model below).
 Specification
 -------------
 
-The table is the sign-off run of signoff/ondra.toml (``signoff run signoff/ondra.toml``) that
-``.ci/run`` made on a clean clone of commit 76768f3, at the tt, slow_cold and fast_hot corners.
-It ended with SIGNOFF PASS. The Source column says where each figure comes from. Every bench
-that runs the amplifier simulates it from its extracted layout with its wiring capacitance,
-and simulates the blocks that are not drawn from their schematics. The model's rows come from the model,
-whose parameters are block runs of the extracted amplifier. Noise is an estimate from .noise,
-since ngspice has no periodic noise analysis.
+The first table is the sign-off run of signoff/ondra.toml (``signoff run signoff/ondra.toml``)
+on commit b795669, at the tt, slow_cold and fast_hot corners. It ended with SIGNOFF PASS, with
+every row met and the three planted faults caught. Every analog block (pixel, column load, clamp,
+bias, amplifier and level shifters) is simulated from its extracted layout with its wiring
+capacitance, and so are the kit cells outside the sequencer (the az inverter and the benches'
+buffers and clock gate). The sequencer is a netlist of kit cells, so the rows of the channel and
+ramp benches, which run it on transistors, name it in the Source column. The model's rows come
+from the model, whose parameters are block runs of the extracted blocks. Noise is an estimate
+from .noise, since ngspice has no periodic noise analysis.
 
 .. include:: datasheet_table.rst
 
-The drawn amplifier core alone (DRC and LVS of its layout, and its open-loop gain on the
-extraction):
+The same read and loop benches at the two crossings of the specification's ranges that bind
+(signoff/ondra_edges.toml on commit b795669): ss transistors at 125 C and 1.62 V with
+low-resistance poly, where the top of a read has the least headroom, at both pixel rails, and ff
+transistors at 125 C and 1.98 V with high-resistance poly, where gm1 is lowest and settling is
+slowest. Every crossing of the ranges is run by ``make crossings`` (doc/crossings.rst).
 
-.. include:: datasheet_amp_table.rst
+.. include:: datasheet_edges_table.rst
+
+Each drawn block alone, with zero DRC errors in KLayout's deck and Magic's full rules and an LVS
+match in netgen:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 20 20
+
+   * - Block
+     - Size (outer box of the GDS)
+     - LVS
+     - Wiring capacitance
+     - Picture
+   * - ondra_amp
+     - 101.4 x 33.9 um
+     - 16 devices, 9 ports
+     - 245 fF
+     - ondra_amp_layout.png
+   * - ondra_bias
+     - 120.4 x 92.9 um
+     - 95 devices, 7 ports
+     - 1485 fF
+     - ondra_bias_layout.png
+   * - ondra_pixel
+     - 12.4 x 10.5 um
+     - 3 devices, 6 ports
+     - 10 fF
+     - ondra_pixel_layout.png
+   * - ondra_colload
+     - 22.4 x 8.9 um
+     - 8 devices, 4 ports
+     - 15 fF
+     - ondra_colload_layout.png
+   * - ondra_clamp
+     - 4.8 x 13.6 um
+     - 1 device, 4 ports
+     - 4 fF
+     - ondra_clamp_layout.png
+   * - ondra_lshift
+     - 62.0 x 39.5 um
+     - 18 devices, 6 ports
+     - 145 fF
+     - ondra_lshift_layout.png
+
+Their own rows, on their extractions:
+
+.. include:: datasheet_blocks_table.rst
 
 Main curves
 -----------
 
-All curves are simulations at the stated corner with the amplifier extracted from its layout
-and the other blocks as schematics. ``make plots`` (scripts/datasheet_plots.py) made them, and
-each names its commit in its footer.
+All curves are simulations at the stated corner with every analog block extracted from its
+layout. ``make plots`` (scripts/datasheet_plots.py) made them, and each names its commit in its
+footer.
 
 .. image:: plots/cds_transfer.png
 
@@ -215,18 +267,42 @@ each names its commit in its footer.
 
 .. image:: plots/noise_contributions.png
 
+Layout
+------
+
+Each block is drawn by one Magic script (layout/BLOCK.tcl) from the kit's device generators, and
+``make layout-png`` draws these pictures from the GDS.
+
 .. image:: ondra_amp_layout.png
 
-The last is the drawn amplifier core, with its deep n-well, guard ring and the five MIM units
-with a dummy at each end.
+The amplifier core, with its deep n-well (M1 in four fingers and its replica), the guard ring and
+the five MIM units with a dummy at each end.
+
+.. image:: ondra_bias_layout.png
+
+The bias, with the core's and the matched pMOS units in one row, the 1:4 nMOS pair placed
+symmetrically about its centre, the core resistor between its two copies and two dummy strips,
+and the four MIM timers over the filter capacitors.
+
+.. image:: ondra_pixel_layout.png
+
+.. image:: ondra_colload_layout.png
+
+.. image:: ondra_clamp_layout.png
+
+.. image:: ondra_lshift_layout.png
+
+The pixel, the column load (four sink units side by side between two dummies, cascodes above) and
+the clamp fit the 25 um column pitch. The level shifter holds its latch pair side by side and its
+output capacitor as a 2 x 2 MIM array.
 
 Model
 -----
 
 The model (doc/model.rst) runs in the sign-off as the model bench, on the extracted
-amplifier at each corner. Its gain is held within 0.5 % of transistor reads near 10, 40 and
-80 mV of the same netlist, and its own CDS gain within 2 % of 4. The figures below are from
-the model bench of the same sign-off run, commit 76768f3.
+amplifier, bias and level shifter at each corner. Its gain is held within 0.5 % of transistor
+reads near 10, 40 and 80 mV of the same netlist, and its own CDS gain within 2 % of 4. The
+figures below are from the model bench of the same sign-off run, commit b795669.
 
 .. list-table::
    :header-rows: 1
@@ -237,49 +313,49 @@ the model bench of the same sign-off run, commit 76768f3.
      - slow_cold
      - fast_hot
    * - CDS gain, 10 / 80 mV read
-     - 4.0033 / 3.9927
-     - 4.0100 / 3.9931
-     - 3.9965 / 3.9906
+     - 4.0001 / 3.9922
+     - 4.0069 / 3.9929
+     - 3.9929 / 3.9894
    * - Worst difference from the transistor reads
-     - 0.041 %
-     - 0.076 %
-     - 0.110 %
+     - 0.026 %
+     - 0.057 %
+     - 0.105 %
    * - Loop gain in the amplify phase
-     - 61.4 dB
-     - 60.1 dB
-     - 59.0 dB
+     - 62.6 dB
+     - 61.3 dB
+     - 59.6 dB
    * - gm of M1, gmb/gm at PW -0.8 V and 0 V
-     - 166 uS, 0.168, 0.232
-     - 152 uS, 0.163, 0.234
-     - 177 uS, 0.175, 0.230
+     - 210 uS, 0.168, 0.235
+     - 187 uS, 0.163, 0.237
+     - 235 uS, 0.176, 0.233
    * - Offset after CDS, from the kick's residue
-     - 30 uV
-     - 47 uV
-     - 18 uV
+     - 22 uV
+     - 39 uV
+     - 11 uV
    * - kT/C at AZ opening, removed by CDS
-     - 74 uV
-     - 61 uV
-     - 91 uV
+     - 76 uV
+     - 63 uV
+     - 95 uV
    * - Amplifier and bias noise after CDS (no pixel)
-     - 82 uV
-     - 69 uV
-     - 103 uV
+     - 78 uV
+     - 64 uV
+     - 98 uV
    * - Input-referred error of 30 mV on PW, at -0.8 V / 0 V
-     - 5.83 / 7.97 mV
-     - 5.38 / 7.55 mV
-     - 6.34 / 8.29 mV
+     - 6.73 / 9.26 mV
+     - 6.17 / 8.72 mV
+     - 7.35 / 9.69 mV
    * - Largest disturbance within 300 uV, at -0.8 V / 0 V
-     - 1.55 / 1.13 mV
-     - 1.68 / 1.20 mV
-     - 1.42 / 1.09 mV
+     - 1.34 / 0.98 mV
+     - 1.46 / 1.04 mV
+     - 1.23 / 0.93 mV
    * - Its growth with the reverse bias (stretch row, at least 30 %)
-     - 36.4 %
-     - 39.8 %
-     - 30.5 %
+     - 37.3 %
+     - 40.8 %
+     - 31.5 %
 
 The disturbance is 30 mV e^(-t / 1 us) sin(2 pi t / 1 us) on PW, starting anywhere from
 2 us before SHR to SHS, and the error is the worst change it makes from SHR to SHS, referred to
-the column. Over 0 to 80 mV the model's CDS output stays within 15 uV of a straight line at
+the column. Over 0 to 80 mV the model's CDS output stays within 10 uV of a straight line at
 every corner (doc/model_linearity.rst).
 
 Changes from the published amplifier
@@ -296,13 +372,14 @@ Supply
    is a thin-oxide nfet_01v8. The published amplifier could swing its body over the whole 3 V.
 
 Body-bias limit
-   The body bias stops at -0.8 V. The gate of M1 rests near 0.95 V at slow_cold and rises with
+   The body bias stops at -0.8 V. The gate of M1 rests near 0.84 V at slow_cold and rises with
    the output during a read, and the gate-to-body voltage must stay under 1.98 V, the highest
-   supply that the thin oxide sees anywhere else on the die. The worst gate-to-body voltage is 1.867 V over every read at fast_hot and 1.833 V through the supply ramps at slow_cold (rows gate_stress_read and gate_stress_ramp). The p-well to deep
-   n-well junction sees VDDA plus 0.8 V, 2.78 V at most. At -0.8 V gmb/gm falls from 0.232 to
-   0.168 at tt (2.8 dB, 2.4 to 3.1 dB over the corners), less than the published two thirds,
-   and in the model the largest disturbance within a fixed error grows by 30.5 to 39.8 %
-   against the published 40 %. The published figure is the amplitude at which the switching
+   supply that the thin oxide sees anywhere else on the die. The worst gate-to-body voltage is
+   1.771 V over every read and 1.764 V through the supply ramps, both at slow_cold (rows
+   gate_stress_read and gate_stress_ramp). The p-well to deep n-well junction sees VDDA plus
+   0.8 V, 2.78 V at most. At -0.8 V gmb/gm falls from 0.235 to 0.168 at tt (2.9 dB, 2.5 to
+   3.2 dB over the corners), less than the published two thirds, and in the model the largest
+   disturbance within a fixed error grows by 31.5 to 40.8 % against the published 40 %. The published figure is the amplitude at which the switching
    noise equals the device noise at one frequency. Ours is the largest amplitude whose error at
    SHS stays within 300 uV after CDS.
 
@@ -312,30 +389,28 @@ Isolation by deep n-well
    The p-well is driven through 1 kOhm from the negative pixel rail. The amplifier's cascode gate
    comes from a replica of M1 in the same p-well, so M1 keeps its drain voltage when the p-well
    moves. The sign-off's fault m1_body_vss (M1 in the substrate) shows what the well buys.
-   With the well the rest level rises by 0.155 V or more when PW goes from 0 V to -0.8 V (row
-   body_shift, slow_cold). Without it the rest level falls by 0.002 V.
+   With the well the rest level rises by 0.156 V or more when PW goes from 0 V to -0.8 V (row
+   body_shift, slow_cold). Without it the rest level falls by about 0.001 V.
 
 Headroom lost when slow and cold
-   The reverse bias raises M1's threshold by about 0.18 V, so the output rests near 0.95 V at
-   slow_cold, and an 80 mV read lifts it to about 1.27 V. That leaves 0.35 V at 1.62 V for the
-   cascoded pMOS load, which is why the load's devices run at a VDSAT near 0.1 V. The open-loop
-   gain at the top of the read is 71.1 dB at slow_cold against 57 dB required (row top_gain).
-   The headroom runs out at a crossing that the sign-off corners do not reach: ss transistors
-   at 125 C and 1.62 V with low-resistance poly, where the constant-gm bias runs the amplifier
-   at 23 uA and the pMOS cascode enters triode. There the gain at the top of the read is
-   47.4 dB and the 80 mV read's CDS gain 3.904 (doc/crossings.rst, make crossings on commit
-   54b95e3).
+   The reverse bias raises M1's threshold by about 0.18 V, which lifts the output's rest level
+   and costs the pMOS load its headroom at the top of a read on the 1.62 V supply. M1 is 40 um2
+   and runs in moderate inversion, so its gate-source voltage, and with it the rest level, stays
+   low: 0.84 V at slow_cold, where an 80 mV read lifts OUT to about 1.17 V and leaves 0.45 V for
+   the cascoded load. The open-loop gain at the top of the read is 73.5 dB at slow_cold (row
+   top_gain). The headroom is least at a crossing that the sign-off corners do not reach: ss
+   transistors at 125 C and 1.62 V with low-resistance poly, where the constant-gm bias runs the
+   amplifier at 23 uA. There the gain at the top of the read is 63.2 dB against 57 dB and the
+   80 mV read's CDS gain 3.987 (signoff/ondra_edges.toml in CI). With the 20 um2 M1 of the first
+   drawn core it was 47.4 dB and 3.904, and the design notes hold the attempts that led to the
+   larger device.
 
 Open items
 ----------
 
-signoff/pending lists what is not met, with its reason:
+signoff/pending lists what is open, with its reason:
 
-* top_gain and cds_gain at ss, 125 C, 1.62 V with low-resistance poly, above. Five recorded
-  attempts on the cascode and its bias reached 54.1 dB. A bias current that does not rise with
-  low-resistance poly when hot, or a wider drawn load, is the likely cure.
-* signoff labels every channel row "on the schematic" although the amplifier in those runs is
-  the extracted one. CI's own check of every run's netlist stands in.
-
-The bias, pixel, column load, clamp and level shifters are not drawn yet, and their figures
-are from schematics.
+* The shared-bias column array, the specification's later work, is not built yet.
+* Magic's extraction puts about 0.09 fF/um2 between the plates of every MIM unit on top of the
+  kit's MIM model. The rows that it moves (the level shifter's edges and the bias's start) are
+  met both on the extraction and on the schematics.

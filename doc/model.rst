@@ -4,8 +4,8 @@ Model
 model/ondra_model.py is a small-signal model of the column amplifier in the amplify phase. It
 gives the CDS gain and its error, the offset that CDS leaves, kT/C and device noise, and the
 input-referred effect of a decaying-sine disturbance on the p-well. Its parameters come from
-block runs of the amplifier with its bias at the same corner, so with the amplifier drawn they
-describe the extracted core. The sign-off holds it to the transistors in the model bench.
+block runs of the amplifier with its bias at the same corner, so with both drawn they
+describe the extracted blocks. The sign-off holds it to the transistors in the model bench.
 
 Parameters
 ----------
@@ -29,9 +29,10 @@ benches/model_read.sp
    kick's residue alone.
 
 Cin and Cf are the MIM units found in the netlist's ondra_amp between the gate and IN or OUT,
-at the corner's MIM density and edge bias. The extraction adds 50.4 fF of wiring and fringe to
-Cin and 12.9 fF to Cf at every corner (model bench on the extracted amplifier, cin_wire_ff and
-cf_wire_ff), which the block run measures and the model adds. A block run more than
+at the corner's MIM density and edge bias. The extraction adds 50.5 fF of wiring and fringe to
+Cin and 13.0 fF to Cf at every corner (model bench of the sign-off run of commit b795669, on the
+extracted amplifier, cin_wire_ff and cf_wire_ff), which the block run measures and the model
+adds. A block run more than
 10 % from the netlist stops the bench.
 
 Equations
@@ -83,7 +84,7 @@ Disturbance sweep
    doc/model_disturbance.rst gives the input-referred error at SHS of disturbances from 1 to
    300 mV at both p-well levels, and the largest one within 300 uV.
 
-Both are model figures on the extracted amplifier. The commit that they come from is named in
+Both are model figures on the extracted amplifier, bias and level shifter. The commit that they come from is named in
 their first line.
 
 .. include:: model_linearity.rst
