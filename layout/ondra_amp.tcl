@@ -4,30 +4,8 @@ set out build/layout
 file mkdir $out
 foreach f [glob -nocomplain $out/ondra_amp*.mag $out/ondra_amp.gds] { file delete $f }
 
-proc um {v} { return [format %.3fum $v] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-proc sq {layer x y s} { rect $layer [expr {$x - $s/2.0}] [expr {$y - $s/2.0}] [expr {$x + $s/2.0}] [expr {$y + $s/2.0}] }
-# a contact centred at x y, with square pads on the layers below and above it
-array set cut {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
-array set below {mcon li via1 m1 via2 m2 via3 m3}
-array set above {mcon m1 via1 m2 via2 m3 via3 m4}
-array set pad {li 0.29 m1 0.36 m2 0.38 m3 0.5 m4 0.5}
-proc via {type x y} {
-    global cut below above pad
-    sq $below($type) $x $y $pad($below($type))
-    sq $above($type) $x $y $pad($above($type))
-    sq $type $x $y $cut($type)
-}
-# contacts from layer lo up to layer hi
-proc stack {x y lo hi} {
-    set chain {li mcon m1 via1 m2 via2 m3 via3 m4}
-    for {set i [lsearch $chain $lo]} {$i < [lsearch $chain $hi]} {incr i 2} {
-        via [lindex $chain [expr {$i + 1}]] $x $y
-    }
-}
+source layout/common/shapes.tcl
+
 # one device from the kit's generator, drawn in a cell of its own, with its origin at x y
 proc device {name gen x y overrides} {
     set cell ondra_amp_$name
@@ -36,11 +14,6 @@ proc device {name gen x y overrides} {
     sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $overrides]
     load ondra_amp_build -silent
     getcell $cell child 0 0 parent [um $x] [um $y]
-}
-proc pin {name layer x y {port 0}} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    if {$port} { port make $port }
 }
 
 load ondra_amp_build -silent

@@ -158,7 +158,8 @@ This runs the tests of the project's own measurement code:
     make test
 
 Every analog block is drawn by one Magic script, layout/BLOCK.tcl, which places the
-kit's device generators and types out the wires. This writes build/layout/BLOCK.mag and
+kit's device generators and types out the wires with the shapes and contacts of
+layout/common/shapes.tcl. This writes build/layout/BLOCK.mag and
 .gds for each block and prints the drawn sizes and the amplifier's well areas, and
 `make layout-png` redraws the pictures doc/BLOCK_layout.png from the GDS:
 
