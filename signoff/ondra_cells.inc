@@ -1,6 +1,6 @@
-# The channel's blocks and the netlist that each configuration simulates for them, included by
-# signoff/ondra.toml, signoff/ondra_edges.toml and crossings/ondra_crossings.toml. Drawn blocks come
-# from their extracted layouts; the sequencer stays a netlist of kit cells.
+# The channel's blocks and the netlist that each is simulated from, as signoff/ondra.toml lists
+# them, for the edges and crossings configurations, which cannot include the locked limits with
+# their CI corners. tests/test_configurations.py holds the two lists equal.
 
 [library]
 cells = ["ondra_pixel", "ondra_colload", "ondra_clamp", "ondra_bias", "ondra_amp", "ondra_lshift", "ondra_seq"]
