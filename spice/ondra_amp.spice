@@ -3,7 +3,7 @@
 .subckt ondra_amp IN OUT AZH VBP VCP IBN PW VDDA VSS
 
 * input device in the isolated p-well
-xm1 d1 gate VSS PW sky130_fd_pr__nfet_01v8 W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 40 um2 in moderate inversion: the rest level sits 70 mV lower, which leaves the load room at the top of a read at 1.62 V, and gm1 is 165 uS at ff, 125 C, 1.98 V with high poly
+xm1 d1 gate VSS PW sky130_fd_pr__nfet_01v8 W=20 L=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 40 um2 in moderate inversion: the rest level sits 70 mV lower, which leaves the load room at the top of a read at 1.62 V, and gm1 is 165 uS at ff, 125 C, 1.98 V with high poly (loop bench, extracted, make crossings)
 
 * cascode gate from a replica in the same p-well
 * The replica runs about twelve times denser than M1, so VCN sits 0.3 to 0.5 V above the rest level

@@ -168,8 +168,8 @@ layout/common/shapes.tcl. This writes build/layout/BLOCK.mag and
 The sign-off has eight configurations. signoff/ondra.toml runs every bench of the
 channel at the tt, slow_cold and fast_hot corners, with every analog block simulated
 from its extracted layout (its [[cell]] keys name each block's netlist, and
-signoff/ondra_cells.inc repeats them for the two configurations below and the crossings). signoff/ondra_edges.toml
-runs the read and loop benches at the two crossings of the specification's ranges that
+signoff/ondra_cells.inc repeats them for ondra_edges and the crossings).
+signoff/ondra_edges.toml runs the read and loop benches at the two crossings of the specification's ranges that
 bind (headroom and settling). Each drawn block has its own configuration of kind analog,
 signoff/BLOCK.toml, with DRC in KLayout and Magic, LVS in netgen and one row on its
 extraction. `make signoff` runs them all, and CI runs `.ci/run`, which prints each
