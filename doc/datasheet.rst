@@ -145,9 +145,11 @@ Operating conditions
      - 2 pF
      -
 
-Either supply may come up first. The exposure limit comes from junction leakage on the
-amplifier's open gate at 125 C, which moves OUT by about 1.6 mV in 50 us. At lower temperature
-longer exposures work, but they are not part of this specification.
+Either supply may come up first. The start-up time holds for a supply ramp from 0 V. A return from
+a dip of VDDA to about 1 V fails it, because the start-up's timers keep their charge, the fast
+start does not run again and the bias settles through its filter alone. The exposure limit comes
+from junction leakage on the amplifier's open gate at 125 C, which moves OUT by about 1.6 mV in
+50 us. At lower temperature longer exposures work, but they are not part of this specification.
 
 A row takes 25 clock periods (5.0 us) from a start pulse:
 
@@ -194,6 +196,9 @@ from the model, whose parameters are block runs of the extracted blocks. Noise i
 from .noise, since ngspice has no periodic noise analysis.
 
 .. include:: datasheet_table.rst
+
+The rows startup, ramp_stability and gate_stress_ramp come from the ramp bench, which ramps each
+supply from 0 V in 10 us, in either order.
 
 The same read and loop benches at the two crossings of the specification's ranges that bind
 (signoff/ondra_edges.toml on commit b795669): ss transistors at 125 C and 1.62 V with
@@ -249,6 +254,10 @@ match in netgen:
 Their own rows, on their extractions:
 
 .. include:: datasheet_blocks_table.rst
+
+The load_current row feeds the copy of the reference stack from an ideal 4 uA source. In the
+channel the column current is the bias's, and it follows the constant-gm core with process, poly
+resistance and temperature, because the core sets gm and not current.
 
 Main curves
 -----------
@@ -372,16 +381,20 @@ Supply
    is a thin-oxide nfet_01v8. The published amplifier could swing its body over the whole 3 V.
 
 Body-bias limit
-   The body bias stops at -0.8 V. The gate of M1 rests near 0.84 V at slow_cold and rises with
-   the output during a read, and the gate-to-body voltage must stay under 1.98 V, the highest
-   supply that the thin oxide sees anywhere else on the die. The worst gate-to-body voltage is
-   1.771 V over every read and 1.764 V through the supply ramps, both at slow_cold (rows
-   gate_stress_read and gate_stress_ramp). The p-well to deep n-well junction sees VDDA plus
-   0.8 V, 2.78 V at most. At -0.8 V gmb/gm falls from 0.235 to 0.168 at tt (2.9 dB, 2.5 to
-   3.2 dB over the corners), less than the published two thirds, and in the model the largest
-   disturbance within a fixed error grows by 31.5 to 40.8 % against the published 40 %. The published figure is the amplitude at which the switching
-   noise equals the device noise at one frequency. Ours is the largest amplitude whose error at
-   SHS stays within 300 uV after CDS.
+   The body bias stops at -0.8 V. The gate of M1 rests near 0.84 V at slow_cold and rises with the
+   output during a read, and the gate-to-body voltage must stay under 1.98 V, the highest supply
+   that the thin oxide sees anywhere else on the die. The worst gate-to-body voltage is 1.771 V
+   over every read and 1.764 V through the supply ramps of 10 us, in either order, both at
+   slow_cold (rows gate_stress_read and gate_stress_ramp). These rows read M1 alone. The replica
+   M1r in the same p-well, diode-connected with its gate at VCN, exceeds 1.98 V gate to body at
+   fast_hot. It is always in strong inversion, so its oxide sees about its gate-source voltage,
+   and the reverse bias falls across the depletion layer below it. The p-well to deep n-well
+   junction sees VDDA plus 0.8 V, 2.78 V at most. At -0.8 V gmb/gm falls from 0.235 to 0.168 at tt
+   (2.9 dB, 2.5 to 3.2 dB over the corners), less than the published two thirds, and in the model
+   the largest disturbance within a fixed error grows by 31.5 to 40.8 % against the published
+   40 %. The published figure is the amplitude at which the switching noise equals the device
+   noise at one frequency. Ours is the largest amplitude whose error at SHS stays within 300 uV
+   after CDS.
 
 Isolation by deep n-well
    M1 sits in its own p-well over a deep n-well tied to VDDA, inside a guard ring, so its body can

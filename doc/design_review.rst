@@ -18,7 +18,9 @@ fast_hot and worked its cases with copies of the model that each carried one
 planted slip. Findings D1 to D5 come from a review of the plan for the
 headroom change, the drawn channel and the column array, in which nothing was
 simulated. D1 and D4 belong to the column array and stay open until it is
-built.
+built. Finding E1 comes from a review of the drawn channel's datasheet against
+its extracted blocks at every crossing of the supply, pixel-rail and
+temperature ranges.
 
 .. list-table::
    :header-rows: 1
@@ -386,3 +388,10 @@ built.
        signoff/ondra.toml. Only the benches that hold the synthesised
        sequencer (channel, ramp) still run a netlist of kit cells.
      - the sign-off table's labels and its Source column
+   * - E1
+     - The datasheet left out four conditions: the replica's gate-to-body
+       voltage, the ideal reference behind load_current, start-up after a
+       supply dip and the 10 us of the supply ramps.
+     - minor
+     - Each stated in the datasheet and README.
+     - the datasheet's text, no row

@@ -106,6 +106,9 @@ extracted blocks. The logic rows come from Icarus and from the routed sequencer.
 | mismatch_gain_sigma | Sample sigma of the CDS gain of the 80 mV read, a third of the 2 % band | at most 0.0267 | 0.0018355 | V/V | tt, sigma of 30 samples | met | extracted layouts |
 | model_cds_gain | The model's own CDS gain, Cin and Cf from the netlist's MIM units and the extracted wiring, worst of reads near 10, 40 and 80 mV | at least 3.92, at most 4.08 | 3.9894 | V/V | fast_hot | met | model, on the extracted blocks |
 
+The rows startup, ramp_stability and gate_stress_ramp come from the ramp bench, which
+ramps each supply from 0 V in 10 us, in either order.
+
 The read and loop benches at the two crossings of the specification's ranges that bind,
 signoff/ondra_edges.toml on commit b795669 (SIGNOFF PASS): ss transistors at 125 C and
 1.62 V with low-resistance poly, where the top of a read has the least headroom, at both
@@ -134,6 +137,10 @@ ended with SIGNOFF PASS.
 | clamp_level | Column level held by the clamp with the photodiode driven to ground | at least 0.5 | 0.59735 | V | slow_cold | met | extracted layouts |
 | lshift_edge_rise | OUT_N rising edge of the drawn shifter, 10 to 90 %, AZ closing softly, the lesser of a row line and the AZ gate | at least 200 | 265.4 | ns | fast_hot vddpix=3.6 | met | extracted layouts |
 | lshift_edge_fall | OUT_N falling edge of the drawn shifter, 10 to 90 %, RS turning on slowly, the lesser of a row line and the AZ gate | at least 100 | 134.87 | ns | fast_hot vddpix=3.6 | met | extracted layouts |
+
+The load_current row feeds the copy of the reference stack from an ideal 4 uA source. In
+the channel the column current is the bias's, and it follows the constant-gm core with
+process, poly resistance and temperature, because the core sets gm and not current.
 
 At every crossing of the specification's ranges every row is met (doc/crossings.rst,
 `make crossings` on commit e400aee, whose circuits are those of b795669): the CDS gain reads
