@@ -356,12 +356,11 @@ Kit p-well diode moved PW in every run
    a 5 ns step and at -0.841 V with a 2 ns step, and two equal reads kicked
    by -6.1 and -4.3 mV. A channel run at each CI corner had not finished
    after 17 minutes, against 6 minutes without it. The bench include
-   benches/wells.sp therefore carries that junction as a capacitor whose
-   value follows the kit's pw2dn parameters with bias, corner and
-   temperature. Its small-signal value is within 0.3 % of the kit diode's at
-   -40, 27 and 125 C (81.8 fF at tt and 27 C with the planned size). The
-   substrate junction stays the kit's ps2dn diode, which sits between two
-   supplies.
+   benches/wells.sp therefore carries that junction as a diode of its own
+   with the kit's pw2dn capacitance parameters and no series resistance or
+   current (first as a capacitor written as an expression, see the supply
+   ramp below). The substrate junction stays the kit's ps2dn diode, which
+   sits between two supplies.
 
 Drawn blocks
 ------------
@@ -459,8 +458,23 @@ Cascode node jittered in every transient with the kit's p-well diode
    1 kOhm. The first read of the channel had gains from 3.50 to 4.61 because
    of this. The channel netlist then carried the junction as a MIM capacitor,
    which no layout holds, so the junction later moved into the benches' well
-   include as a capacitor that follows the kit's junction parameters (see
+   include as a junction that carries the kit's capacitance parameters (see
    below).
+
+Well capacitor stalled the supply ramp at slow_cold
+   The p-well junction was first a capacitor written as an expression of
+   v(DNW, PW). ngspice took steps of picoseconds through it while every
+   supply was still at 0 V, and the ramp bench at slow_cold passed its
+   20-minute time-out in its second supply order, both in the sign-off of
+   the extracted channel and alone in ``signoff sim``. The junction is now a
+   diode of its own with the kit's pw2dn capacitance parameters and no
+   current. Its small-signal capacitance equals the kit diode's to four
+   digits at ss, tt and ff, -40, 27 and 125 C and 0 to 2.78 V of reverse
+   bias, where the expression was within 0.5 %. The first microsecond of
+   that deck took 8 s instead of more than 4 minutes, and ``signoff sim``
+   of the ramp bench at slow_cold ran in 6 minutes with every block
+   extracted. startup read 1.388 us and gate_stress_ramp 1.764 V, as in the
+   sign-off of b795669.
 
 Simulator leakage on the photodiode
    ngspice's default gmin of 1 pS across every junction is a 3 pA leak on the

@@ -186,8 +186,8 @@ temperature ranges.
      - minor
      - Both well junctions moved into the bench include benches/wells.sp,
        sized from the drawn wells. The kit's pw2dn diode is numerically
-       unusable there, so that junction is a capacitor following the kit's
-       junction parameters (design notes).
+       unusable there, so that junction is a diode of its own with the kit's
+       capacitance parameters and no current (design notes).
      - every bench that runs the amplifier
    * - C5
      - No mismatch run covered the gain, although the Cin/Cf ratio, the kick
