@@ -472,7 +472,7 @@ Well capacitor stalled the supply ramp at slow_cold
    digits at ss, tt and ff, -40, 27 and 125 C and 0 to 2.78 V of reverse
    bias, where the expression was within 0.5 %. The first microsecond of
    that deck took 8 s instead of more than 4 minutes, and ``signoff sim``
-   of the ramp bench at slow_cold ran in 6 minutes with every block
+   of the ramp bench at slow_cold ran in 6 minutes with every analog block
    extracted. startup read 1.388 us and gate_stress_ramp 1.764 V, as in the
    sign-off of b795669.
 
