@@ -14,9 +14,12 @@
 .param pw_cja={pw_area*sw_pw_dnw_cj*1e-12} pw_cjs={pw_perim*3.743e-16*sw_func_pw_dnw_cj}
 
 .subckt ondra_wells PW DNW SUB
+* saturation current of 1e-30 A, so the junction carries no current
 .model pw_dnw_junction d level=3 tlevc=1 tnom=30 is=1e-30
 + cj={pw_cja} mj=0.33982 pb=0.58758 cta=0.0016157 tpb=0.0025003
 + cjsw={pw_cjs} mjsw=0.23357 php=0.5348 ctp=0.0008 tphp=0.001675
+
+* cj and cjsw are already the whole well's, so area and perimeter are one
 dpw PW DNW pw_dnw_junction area=1 pj=1
 xsub SUB DNW sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area} perim={dnw_perim}
 .ends ondra_wells

@@ -468,12 +468,15 @@ Well capacitor stalled the supply ramp at slow_cold
    20-minute time-out in its second supply order, both in the sign-off of
    the extracted channel and alone in ``signoff sim``. The junction is now a
    diode of its own with the kit's pw2dn capacitance parameters and no
-   current. Its small-signal capacitance equals the kit diode's to four
-   digits at ss, tt and ff, -40, 27 and 125 C and 0 to 2.78 V of reverse
-   bias, where the expression was within 0.5 %. The first microsecond of
-   that deck took 8 s instead of more than 4 minutes, and ``signoff sim``
-   of the ramp bench at slow_cold ran in 6 minutes with every analog block
-   extracted. startup read 1.388 us and gate_stress_ramp 1.764 V, as in the
+   current. In an AC run of the junction alone beside the kit's diode, from
+   a deck that the project does not keep, its small-signal capacitance
+   equalled the kit diode's to four digits at ss, tt and ff, -40, 27 and
+   125 C and 0 to 2.78 V of reverse bias, where the expression was within
+   0.5 %. The signoff sim deck of the ramp bench at slow_cold, run directly
+   in ngspice with signoff's start-up file, reached 1.5 us in 8 s, where
+   with the expression it had reached 0.55 us after 4 minutes. ``signoff
+   sim`` of that bench then ran in 6 minutes with every analog block
+   extracted: startup read 1.388 us and gate_stress_ramp 1.764 V, as in the
    sign-off of b795669.
 
 Simulator leakage on the photodiode
